@@ -1,0 +1,41 @@
+# div2 build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+ifneq ($(wildcard .venv/bin/python),)
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+endif
+
+.PHONY: all tables sim test pytest pending clean
+
+all: test
+
+# gm/ID and inverter delay tables on the kit
+tables:
+	$(PYTHON) sizing/tables.py --out build/tables --png doc/tables.png
+
+# the divider at typical: figures and the enable-to-lock waveform
+sim:
+	$(SIGNOFF) sim signoff/div2.toml divide --corner tt
+	$(PYTHON) benches/plot_divide.py build/signoff/div2.sim.divide/spec/divide/tt build/divide_tt.png
+
+# what CI runs
+test: pytest
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

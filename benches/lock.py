@@ -1,0 +1,203 @@
+"""div2 lock edges"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import simulate
+
+RESOLUTION_GHZ = 0.010
+WIDEN_LIMIT = 3
+CENTRE_GHZ = 4.88
+EN_NS = 5
+STOP_NS = 100
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    name: str
+    mode: str
+    locked_ghz: float
+    unlocked_ghz: float
+
+
+# fixed brackets, until the model predicts the edges
+# They hold the schematic's edges at tt (2.96, 6.69, 3.86 and 6.01 GHz) moved by the tank's
+# -5 % and +5.6 % corner spread; a search widens its bracket where an edge lies outside.
+EDGES = [
+    Edge("wide_low_ghz", "wide", 3.20, 2.70),
+    Edge("wide_high_ghz", "wide", 6.20, 7.20),
+    Edge("lp_low_ghz", "lp", 4.15, 3.60),
+    Edge("lp_high_ghz", "lp", 5.65, 6.45),
+]
+
+MODES = {"wide": 1, "lp": 0}
+CODES = (0, 1, 2, 3)
+
+_print_lock = threading.Lock()
+
+
+class NoBracket(Exception):
+    """A search that found no locked and unlocked pair within its widening limit."""
+
+
+def say(text):
+    with _print_lock:
+        print(text, file=sys.stderr, flush=True)
+
+
+def search(edge, locks, resolution=RESOLUTION_GHZ, widen_limit=WIDEN_LIMIT):
+    """The locked frequency next to the edge, within the resolution, from simulated points only.
+
+    locks(ghz) simulates one point and tells whether it locked.
+    """
+    inside, outside = edge.locked_ghz, edge.unlocked_ghz
+    outward = 1.0 if outside > inside else -1.0
+    step = abs(outside - inside)
+    inside_locks, outside_locks = locks(inside), locks(outside)
+
+    # widen, twice as far each time, until one point locks and the other does not
+    # An unlocked point moves inward no further than the band centre, where the divide bench runs.
+    for _ in range(widen_limit):
+        if inside_locks and not outside_locks:
+            break
+        step *= 2
+        if not inside_locks:
+            if inside == CENTRE_GHZ:
+                break
+            outside, outside_locks = inside, False
+            inside = round(max(inside - step, CENTRE_GHZ) if outward > 0 else min(inside + step, CENTRE_GHZ), 3)
+            inside_locks = locks(inside)
+        else:
+            inside, inside_locks = outside, True
+            outside = round(outside + outward * step, 3)
+            outside_locks = locks(outside)
+    if not (inside_locks and not outside_locks):
+        raise NoBracket(f"{edge.name}: no locked and unlocked pair after {widen_limit} widenings "
+                        f"(last {inside} GHz {'locked' if inside_locks else 'unlocked'}, {outside} GHz {'locked' if outside_locks else 'unlocked'})")
+
+    # bisect to the resolution
+    while abs(outside - inside) > resolution + 1e-9:
+        middle = round((inside + outside) / 2, 3)
+        if locks(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def point(edge, ghz, sigma, folder):
+    """One fresh run from en at ghz; True when it locks."""
+    params = {"fin": f"{ghz:.3f}g", "emf": simulate.EMF_0DBM, "mode": MODES[edge.mode], "ten": f"{EN_NS}n", "en_idle": 0,
+              "seed_step": "50p", "seed_sigma": f"{sigma:.6g}"}
+    control = f"""save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn)
+tran 5p {STOP_NS}n 0 5p
+let tank = v(xdut.tankp) - v(xdut.tankn)
+let out = v(outp) - v(outn)
+let rf = v(sp) - v(sn)
+wrdata lock.txt tank out rf"""
+    where = folder / edge.name / f"{round(ghz * 1000)}"
+    simulate.run(simulate.deck(f"div2 lock {edge.name} {ghz:.3f} GHz", params, control), where)
+    lock = measure.assess(measure.read_waveforms(where / "lock.txt", ["tank", "out", "rf"]))
+    state = "locked" if lock.locked else "not locked"
+    say(f"lock {edge.name} {ghz:.3f} GHz: {state}, drift {lock.drift_deg:.3g} deg, tank {lock.tank_vpp * 1e3:.4g} mVpp")
+    return lock.locked
+
+
+def setup(folder):
+    """The seed's sigma, the tank centre in each mode, and the centre at each tank code in wide mode.
+
+    Centres come from the tank's impedance with en high and no input.
+    """
+    params = {"fin": "4.88g", "emf": 0, "mode": 1, "ten": f"{EN_NS}n", "en_idle": 0, "seed_step": "50p", "seed_sigma": 0}
+    sweeps = []
+    for code in CODES:
+        sweeps.append(f"""alterparam code1 = {code >> 1}
+alterparam code0 = {code & 1}
+reset
+ac lin 1401 1.6g 3.4g
+let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
+wrdata tank_code{code}.txt ztank""")
+    control = simulate.SEED_SIZING + f"""
+* tank impedance from the seed's 1 A of AC, en high
+alterparam en_idle = {simulate.given("VDD")}
+reset
+ac lin 1401 1.6g 3.4g
+let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
+wrdata tank_wide.txt ztank
+alterparam mode = 0
+reset
+ac lin 1401 1.6g 3.4g
+let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
+wrdata tank_lp.txt ztank
+
+* every tank code, wide mode
+alterparam mode = 1
+""" + "\n".join(sweeps)
+    log = simulate.run(simulate.deck("div2 lock set-up", params, control), folder, "setup")
+    sigma = simulate.echoed(log, "seed_sigma")
+    say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {simulate.echoed(log, 'tank_noise') * 1e6:.4g} uV rms on the tank")
+    centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in MODES}
+    codes = [tank_centre(folder / f"tank_code{code}.txt") for code in CODES]
+    return sigma, centres, codes
+
+
+def code_step_pct(centres):
+    """The smallest move of the tank centre between neighbouring codes, in percent; codes must lower the centre."""
+    steps = [100 * (higher / lower - 1) for higher, lower in zip(centres, centres[1:])]
+    return min(steps)
+
+
+def tank_centre(path):
+    """Frequency of the impedance peak, from a parabola through the three highest points."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise simulate.SimulationError(f"{path}: {error}") from None
+    frequency, impedance = data[:, 0], data[:, 1]
+    top = int(np.argmax(impedance))
+    if top in (0, len(impedance) - 1):
+        raise simulate.SimulationError(f"{path}: the impedance peaks at the end of the sweep")
+    left, middle, right = impedance[top - 1: top + 2]
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    return (frequency[top] + shift * (frequency[top + 1] - frequency[top])) / 1e9
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Find the four lock edges of div2 at the signoff corner.")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOCK_JOBS", min(len(EDGES), os.cpu_count() or 1))),
+                        help="parallel ngspice runs (default: LOCK_JOBS, or one for each edge)")
+    args = parser.parse_args()
+    folder = Path(simulate.given("DIR"))
+    say(f"lock: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {args.jobs} parallel runs")
+    try:
+        sigma, centres, codes = setup(folder)
+        for mode, ghz in centres.items():
+            say(f"lock: tank centre {ghz:.4f} GHz in {mode} mode")
+        for code, ghz in zip(CODES, codes):
+            say(f"lock: tank centre {ghz:.4f} GHz at code {code}, wide mode")
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            found = {edge.name: pool.submit(search, edge, lambda ghz, edge=edge: point(edge, ghz, sigma, folder)) for edge in EDGES}
+            edges = {name: future.result() for name, future in found.items()}
+    except (simulate.SimulationError, measure.MeasureError, NoBracket) as error:
+        say(f"lock failed: {error}")
+        return 1
+
+    # print only once every edge is found
+    for name, ghz in edges.items():
+        print(f"{name} = {ghz:.3f}")
+    for mode in MODES:
+        print(f"tank_centre_ghz = {centres[mode]:.4f}")
+    print(f"code_step_pct = {code_step_pct(codes):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

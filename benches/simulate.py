@@ -1,0 +1,100 @@
+"""ngspice runs of the div2 command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "ip" / "div2.spice"
+FIXTURE = ROOT / "benches" / "fixture.sp"
+
+# 0 dBm available from 50 ohm, as peak differential EMF
+EMF_0DBM = 0.6325
+
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
+                    r"Undefined parameter|Unable to open|no such vector|is not a valid|doAnalyses:", re.M)
+
+# Same sizing as the deck benches: the seed's held samples give 2 sigma^2 ts sinc^2(f ts) A^2/Hz,
+# and the noise run gives the tank's integrated noise and |Z|^2 from the seed's 1 S transconductor.
+SEED_SIZING = """noise v(xdut.tankp,xdut.tankn) vseed lin 1000 0.2g 10g
+let seed_step = 50p
+let tank_noise = noise2.onoise_total
+let zsq = (noise1.onoise_spectrum/noise1.inoise_spectrum)^2
+let arg = pi*noise1.frequency*seed_step
+let hold = (sin(arg)/arg)^2
+let span = noise1.frequency[length(arg)-1] - noise1.frequency[0]
+let sigma = sqrt(tank_noise^2/(2*seed_step*mean(zsq*hold)*span))
+echo tank_noise = $&tank_noise
+echo seed_sigma = $&sigma
+"""
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed, or a bench that cannot start."""
+
+
+def given(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SimulationError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+def top_level(netlist, folder):
+    """ip/div2.spice less the includes of the blocks that the netlist defines, with the others made absolute."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+    lines = []
+    for line in TOP.read_text().splitlines():
+        match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if match:
+            path = TOP.parent / match[1]
+            names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())}
+            if names and names <= defined:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    path = Path(folder) / "div2_top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck(title, params, control):
+    """A bench deck on the signoff header and netlist, the top level and the fixture."""
+    folder = Path(given("DIR"))
+    top = folder / "div2_top.spice"
+    if not top.exists():
+        top_level(given("NETLIST"), folder)
+    lines = [f"* {title}", f".include {given('HEADER')}", f".include {given('NETLIST')}", f".include {top}", f".include {FIXTURE}"]
+    lines += [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder, name="run"):
+    """Run a deck in its own folder and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if found := ERRORS.search(output):
+        line = output[found.start():].splitlines()[0].strip()
+        raise SimulationError(f"{folder / name}.sp: ngspice said '{line[:160]}'")
+    if done.returncode != 0:
+        raise SimulationError(f"{folder / name}.sp: ngspice exited with {done.returncode}")
+    return output
+
+
+def echoed(log, name):
+    """The number that a deck echoed as 'name = number'."""
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise SimulationError(f"the run printed no {name}") from None
+    if not value == value or value <= 0:
+        raise SimulationError(f"the run gave {name} = {value}")
+    return value

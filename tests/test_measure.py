@@ -1,0 +1,393 @@
+"""Tests of the div2 waveform measurements"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import measure  # noqa: E402
+import sleep_cases  # noqa: E402
+
+FIN = 4.88e9
+PERIOD = 2 / FIN
+ENABLE = 5e-9
+VDD = 1.8
+DIVIDE_COLUMNS = ["tank", "out", "rf", "enable", "supply", "idd", "iib", "vg", "gp", "gn"]
+
+
+def write_waves(path, time, columns):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    np.savetxt(path, data, fmt="% .8e", header=" ".join(names), comments=" ")
+    return path
+
+
+def grid(stop=100e-9, step=2e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+def run(time, phase_deg, tank_vpp=0.8, out_frequency=FIN / 2, **extra):
+    """A divide run: input at FIN, output and tank at out_frequency with the given phase in degrees."""
+    angle = 2 * np.pi * out_frequency * time + np.radians(phase_deg)
+    enable = VDD * np.clip((time - ENABLE + 50e-12) / 100e-12, 0, 1)
+    columns = {
+        "tank": tank_vpp / 2 * np.sin(angle),
+        "out": 0.25 * np.sin(angle),
+        "rf": 0.6325 * np.sin(2 * np.pi * FIN * time),
+        "enable": enable,
+        "supply": np.full_like(time, VDD),
+        "idd": np.full_like(time, 2e-3),
+        "iib": np.full_like(time, 50e-6),
+        "vg": np.full_like(time, 1.4),
+        "gp": np.full_like(time, 1.4),
+        "gn": np.full_like(time, 1.4),
+    }
+    return columns | extra
+
+
+def assess(time, columns):
+    return measure.assess({"time": time} | columns)
+
+
+def approach(time, start, final, tau):
+    """Exponential approach from start to final after enable."""
+    return final + (start - final) * np.exp(-np.clip(time - ENABLE, 0, None) / tau)
+
+
+# phase against half the input
+
+@pytest.mark.parametrize("lead, expected", [(30.0, 30.0), (-30.0, 330.0), (100.0, 100.0)])
+def test_phase_of_a_known_lead(lead, expected):
+    print(f"output leads half the input by {lead} deg")
+    time = grid(40e-9)
+    lock = assess(time, run(time, lead))
+    assert lock.final_deg == pytest.approx(expected, abs=0.05)
+
+
+def test_phase_slope_of_a_frequency_offset():
+    print("output 1 MHz above half the input")
+    time = grid()
+    lock = assess(time, run(time, 0.0, out_frequency=FIN / 2 + 1e6))
+    slope = np.polyfit(lock.times, lock.phases, 1)[0]
+    assert slope == pytest.approx(360 * 1e6, rel=1e-3)
+
+
+# drift and lock
+
+def test_drift_over_twenty_output_cycles():
+    print("drift of a 1 MHz offset over 20 output cycles")
+    time = grid()
+    lock = assess(time, run(time, 0.0, out_frequency=FIN / 2 + 1e6))
+    assert lock.drift_deg == pytest.approx(360 * 1e6 * 20 * PERIOD, rel=0.01)
+    assert lock.locked
+
+
+def test_drift_of_a_steady_output_is_nil():
+    time = grid()
+    lock = assess(time, run(time, 45.0))
+    assert lock.drift_deg < 0.01
+    assert lock.period == pytest.approx(PERIOD, rel=1e-6)
+
+
+def test_free_running_output_is_not_locked():
+    print("output at 2.3 GHz, not half the input")
+    time = grid()
+    lock = assess(time, run(time, 0.0, out_frequency=2.3e9))
+    assert lock.drift_deg > 100
+    assert not lock.locked
+    assert math.isnan(measure.settle_time(lock, ENABLE))
+
+
+@pytest.mark.parametrize("tank_vpp, locked", [(0.040, False), (0.060, True)])
+def test_lock_needs_tank_swing(tank_vpp, locked):
+    time = grid()
+    lock = assess(time, run(time, 10.0, tank_vpp=tank_vpp))
+    assert lock.tank_vpp == pytest.approx(tank_vpp, rel=1e-3)
+    assert lock.out_vpp == pytest.approx(0.5, rel=1e-3)
+    assert lock.locked is locked
+
+
+@pytest.mark.parametrize("stop", [50e-9, 95e-9])
+def test_dead_output_has_no_drift(stop):
+    print(f"output stops at {stop * 1e9:g} ns")
+    time = grid()
+    columns = run(time, 0.0)
+    columns["out"] = np.where(time < stop, columns["out"], 1e-3)
+    lock = assess(time, columns)
+    assert math.isnan(lock.drift_deg)
+    assert not lock.locked
+
+
+# settling
+
+@pytest.mark.parametrize("offset", [40.0, -40.0])
+def test_settle_of_an_exponential_phase(offset):
+    print(f"phase starts {offset} deg off and settles with a 5 ns time constant")
+    time = grid()
+    phase = approach(time, 200.0 + offset, 200.0, 5e-9)
+    lock = assess(time, run(time, phase))
+    expected = 5e-9 * math.log(abs(offset) / measure.SETTLE_DEG)
+    assert measure.settle_time(lock, ENABLE) == pytest.approx(expected, abs=PERIOD)
+
+
+def test_settle_counts_a_late_jump():
+    print("phase jumps by 20 deg at 30 ns")
+    time = grid()
+    phase = np.where(time < 30e-9, 90.0, 110.0)
+    lock = assess(time, run(time, phase))
+    assert measure.settle_time(lock, ENABLE) == pytest.approx(25e-9, abs=PERIOD)
+
+
+def test_settle_across_the_wrap():
+    print("phase settles to 2 deg from 340 deg")
+    time = grid()
+    phase = approach(time, -20.0, 2.0, 3e-9)
+    lock = assess(time, run(time, phase))
+    assert lock.final_deg == pytest.approx(2.0, abs=0.05)
+    assert measure.settle_time(lock, ENABLE) == pytest.approx(3e-9 * math.log(22 / 5), abs=PERIOD)
+
+
+@pytest.mark.parametrize("start, final", [(0.2, 1.4), (1.9, 1.4)])
+def test_node_settle_under_input_ripple(start, final):
+    print(f"node from {start} V to {final} V with 0.3 V of input ripple")
+    time = grid()
+    node = approach(time, start, final, 2e-9) + 0.3 * np.sin(2 * np.pi * FIN * time)
+    expected = 2e-9 * math.log(abs(start - final) / measure.NODE_SETTLE_V)
+    assert measure.node_settle(time, node, ENABLE, PERIOD) == pytest.approx(expected, abs=0.1e-9)
+
+
+def test_node_still_moving_is_not_settled():
+    time = grid()
+    assert math.isnan(measure.node_settle(time, 0.5 + time * 1e7, ENABLE, PERIOD))
+
+
+# figures of each bench
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def divide_folder(folder, wide=None, lp=None, low_tau=4e-9):
+    time = grid()
+    for mode, extra in (("wide", wide or {}), ("lp", lp or {})):
+        write_waves(folder / f"divide_{mode}.txt", time, run(time, approach(time, 60.0, 20.0, 4e-9), **extra))
+        write_waves(folder / f"divide_{mode}_low.txt", time, run(time, approach(time, 60.0, 20.0, low_tau)))
+    return time
+
+
+def test_divide_prints_each_mode(tmp_path, capsys):
+    print("divide with 3.69 mW in wide mode and 1.845 mW in low-power mode")
+    time = grid()
+    divide_folder(tmp_path, lp={"idd": np.full_like(time, 1e-3), "iib": np.full_like(time, 25e-6)})
+    measure.divide(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert len(found["drift_deg"]) == 4 and max(found["drift_deg"]) < 0.01
+    assert found["settle_ns"] == pytest.approx([4 * math.log(8)] * 4, abs=PERIOD * 1e9)
+    assert found["wide_mw"] == [pytest.approx(1.8 * 2.05, rel=1e-4)]
+    assert found["lp_mw"] == [pytest.approx(1.8 * 1.025, rel=1e-4)]
+
+
+def test_low_start_runs_print_their_own_settling(tmp_path, capsys):
+    print("the low-start runs settle with an 8 ns time constant, the noise runs with 4 ns")
+    divide_folder(tmp_path, low_tau=8e-9)
+    measure.divide(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_ns"] == pytest.approx([4 * math.log(8)] * 2 + [8 * math.log(8)] * 2, abs=PERIOD * 1e9)
+    assert len(found["vg_settle_ns"]) == 2
+
+
+def test_unlocked_low_start_prints_no_settling(tmp_path, capsys):
+    print("a low-start run that never grows has no settling time")
+    divide_folder(tmp_path)
+    time = grid()
+    write_waves(tmp_path / "divide_lp_low.txt", time, run(time, 0.0, tank_vpp=0.01))
+    measure.divide(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert math.isnan(found["settle_ns"][3]) and math.isnan(found["drift_deg"][3])
+    assert not math.isnan(found["settle_ns"][2])
+
+
+def test_power_keeps_its_sign(tmp_path, capsys):
+    time = grid()
+    divide_folder(tmp_path, wide={"idd": np.full_like(time, -2e-3), "iib": np.full_like(time, -50e-6)})
+    measure.divide(tmp_path)
+    assert figures(capsys.readouterr().out)["wide_mw"][0] == pytest.approx(-3.69, rel=1e-4)
+
+
+def test_power_averages_whole_cycles(tmp_path, capsys):
+    time = grid()
+    ripple = 2e-3 + 1.5e-3 * np.sin(2 * np.pi * FIN * time)
+    divide_folder(tmp_path, wide={"idd": ripple})
+    measure.divide(tmp_path)
+    assert figures(capsys.readouterr().out)["wide_mw"][0] == pytest.approx(3.69, rel=1e-3)
+
+
+@pytest.mark.parametrize("late", ["gp", "gn"])
+def test_gate_settle_takes_the_later_gate(tmp_path, capsys, late):
+    print(f"{late} settles last")
+    time = grid()
+    gates = {"gp": approach(time, 0.2, 1.4, 1e-9), "gn": approach(time, 0.2, 1.4, 1e-9)}
+    gates[late] = approach(time, 0.2, 1.4, 3e-9)
+    divide_folder(tmp_path, wide=gates, lp=gates)
+    measure.divide(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["gate_settle_ns"] == pytest.approx([3 * math.log(60)] * 2, abs=0.1)
+
+
+def test_divide_with_a_small_tank_prints_no_drift(tmp_path, capsys):
+    print("a tank of 30 mVpp has no drift to judge, and no settling")
+    divide_folder(tmp_path, lp={"tank": 0.015 * np.sin(np.pi * FIN * grid())})
+    measure.divide(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["drift_deg"][0] < 0.01 and math.isnan(found["drift_deg"][1])
+    assert math.isnan(found["settle_ns"][1])
+
+
+def band_folder(folder, swings, peaks):
+    """Six band runs with the given output swings and (tankp, tankn) peaks in volts."""
+    runs = [(mode, ghz) for mode in ("wide", "lp") for ghz in measure.BAND_GHZ]
+    for (mode, ghz), swing, (high_p, high_n) in zip(runs, swings, peaks):
+        time = grid(60e-9)
+        fin = ghz * 1e9
+        angle = np.pi * fin * time
+        columns = {"tank": 0.4 * np.sin(angle), "out": swing / 2 * np.sin(angle), "rf": 0.6 * np.sin(2 * angle),
+                   "tankp": VDD + (high_p - VDD) * np.sin(angle), "tankn": VDD - (high_n - VDD) * np.sin(angle)}
+        write_waves(folder / f"band_{mode}_{round(ghz * 1000)}.txt", time, columns)
+
+
+@pytest.mark.parametrize("peaks, highest", [
+    ([(2.1, 2.0)] + [(2.0, 2.0)] * 5, 2.1),
+    ([(2.0, 2.0)] * 5 + [(2.0, 2.2)], 2.2),
+])
+def test_band_prints_each_swing_and_the_highest_tank_peak(tmp_path, capsys, peaks, highest):
+    swings = [0.30, 0.31, 0.32, 0.20, 0.21, 0.22]
+    band_folder(tmp_path, swings, peaks)
+    measure.band(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["vpp_mv"] == pytest.approx([swing * 1e3 for swing in swings], rel=1e-3)
+    assert found["tank_peak_v"] == [pytest.approx(highest, abs=1e-4)]
+
+
+def test_band_rejects_a_run_at_the_wrong_frequency(tmp_path):
+    band_folder(tmp_path, [0.3] * 6, [(2.0, 2.0)] * 6)
+    time = grid(60e-9)
+    write_waves(tmp_path / "band_lp_4880.txt", time, {name: np.sin(2 * np.pi * 2.45e9 * time) for name in ("tank", "out", "tankp", "tankn")}
+                | {"rf": np.sin(2 * np.pi * 4.9e9 * time)})
+    with pytest.raises(measure.MeasureError, match="not 4.88 GHz"):
+        measure.band(tmp_path)
+
+
+def test_kick_and_its_residual(tmp_path, capsys):
+    print("a 0.3 Vpp ring that decays with 30 ns")
+    time = grid(113e-9)
+    start = 10e-9
+    ring = 0.15 * np.exp(-np.clip(time - start, 0, None) / 30e-9) * np.sin(2 * np.pi * 2.44e9 * (time - start))
+    ring[time < start] = 0
+    kick = np.where((time >= start) & (time < start + 100e-12), 1e-3, 0)
+    write_waves(tmp_path / "kick.txt", time, {"tank": ring, "kick": kick})
+    measure.kick(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["kick_mvpp"][0] == pytest.approx(300 * math.exp(-0.1 / 30), rel=0.02)
+    assert found["residual_mvpp"][0] == pytest.approx(300 * math.exp(-100.1 / 30), rel=0.03)
+
+
+def test_kick_beyond_the_run_fails(tmp_path):
+    time = grid(60e-9)
+    write_waves(tmp_path / "kick.txt", time, {"tank": np.zeros_like(time), "kick": np.where(time > 10e-9, 1e-3, 0)})
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.kick(tmp_path)
+
+
+def test_sleep_current(tmp_path, capsys):
+    time = np.arange(0, 200.5e-9, 1e-9)
+    write_waves(tmp_path / "sleep.txt", time, {"idd": np.where(time < 50e-9, 5e-6, 0.5e-6), "iib": np.full_like(time, 0.25e-6)})
+    measure.sleep(tmp_path)
+    assert figures(capsys.readouterr().out)["idd_ua"] == [pytest.approx(0.75, rel=1e-6)]
+
+
+def test_sleep_current_in_the_wrdata_layout(tmp_path, capsys):
+    print("sleep.txt in ngspice's wrdata layout, 0.81 nA from vdd and 2.4 pA from ibias")
+    sleep_cases.write(tmp_path)
+    measure.sleep(tmp_path)
+    expected = (sleep_cases.IDD_A + sleep_cases.IIB_A) * 1e6
+    assert figures(capsys.readouterr().out)["idd_ua"] == [pytest.approx(expected, rel=1e-5)]
+
+
+def test_negative_sleep_current_fails(tmp_path):
+    time = np.arange(0, 200.5e-9, 1e-9)
+    write_waves(tmp_path / "sleep.txt", time, {"idd": np.full_like(time, -0.5e-6), "iib": np.zeros_like(time)})
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.sleep(tmp_path)
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("case", ["garbled", "cut", "no_header", "empty"])
+def test_garbled_files_fail(tmp_path, case):
+    print(f"reading a {case} sleep.txt")
+    sleep_cases.write(tmp_path, case)
+    with pytest.raises(measure.MeasureError):
+        measure.sleep(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["nan", "backwards", "short", "column"])
+def test_damaged_waveforms_fail(tmp_path, damage):
+    time = grid(40e-9)
+    columns = run(time, 0.0)
+    if damage == "nan":
+        columns["out"][5000] = np.nan
+    elif damage == "backwards":
+        time = time.copy()
+        time[100] = time[50]
+    elif damage == "short":
+        time, columns = time[:50], {name: values[:50] for name, values in columns.items()}
+    else:
+        del columns["gp"]
+    write_waves(tmp_path / "divide_wide.txt", time, columns)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(tmp_path / "divide_wide.txt", DIVIDE_COLUMNS)
+
+
+def test_input_without_cycles_fails():
+    time = grid(40e-9)
+    columns = run(time, 0.0)
+    columns["rf"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError, match="input"):
+        assess(time, columns)
+
+
+@pytest.mark.parametrize("bench", sorted(measure.BENCHES))
+def test_command_line_fails_without_files(tmp_path, bench):
+    print(f"measure.py {bench} on an empty folder")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench, str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert "no such waveform file" in done.stderr
+
+
+@pytest.mark.parametrize("file", ["divide_lp.txt", "divide_wide_low.txt"])
+def test_command_line_fails_on_one_missing_run(tmp_path, file):
+    divide_folder(tmp_path)
+    (tmp_path / file).unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "divide", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_command_line_needs_a_folder():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "sleep"], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert done.stdout == ""
