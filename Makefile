@@ -8,7 +8,7 @@ ifneq ($(wildcard .venv/bin/python),)
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 endif
 
-.PHONY: all tables sim test pytest pending clean
+.PHONY: all tables sim test pytest pending cputime clean
 
 all: test
 
@@ -32,6 +32,17 @@ test: pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# CPU seconds of each bench at each corner, one signoff sim each, three at a time
+BENCHES := divide band lock kick sleep noise
+CORNERS := tt slow fast
+cputime:
+	@mkdir -p build/cputime; rm -f build/cputime/times.txt
+	@for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done | \
+	    xargs -P 3 -n 2 sh -c '/usr/bin/time -q -a -o build/cputime/times.txt -f "$$0 $$1 %U %S %e" \
+	        $(SIGNOFF) sim signoff/div2.toml $$0 --corner $$1 --out build/cputime/$$0.$$1 \
+	        > build/cputime/$$0.$$1.log 2>&1; echo "$$0 $$1 done"'
+	@$(PYTHON) benches/cputime.py build/cputime/times.txt
 
 pending:
 	@echo "== signoff/pending"

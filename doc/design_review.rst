@@ -33,7 +33,7 @@ the entry says so and the item is listed in ``signoff/pending``.
      - high
      - A seeded differential noise current, sized by a ``.noise`` run for the
        tank's kT/C, runs on the tank from en onward in every run.
-     - every bench deck (seed sizing printed as ``seed_ua``); divide
+     - every bench deck (seed sizing printed as ``seed_sigma_na``); divide
        ``settle_ns`` at slow and fast
    * - R3
      - A model of the infinite-time threshold lies about 20 MHz outside the
@@ -113,19 +113,28 @@ the entry says so and the item is listed in ``signoff/pending``.
        start several times above a low-probability start: about 12 % of
        wake-ups lose 5 ns against a one-sigma start.
      - medium
-     - LOCKTIME_FIX
-     - divide ``settle_ns`` at every corner
+     - For each mode the divide bench adds a run that starts from a tone of
+       2 % of the kT/C amplitude, placed in the phase at which the noise run
+       locked, with no noise. Both runs' settling is held to 50 ns. At tt the
+       low start adds 0.4 ns (wide) and 0.8 ns (low power), because the
+       growth is fast.
+     - divide ``settle_ns`` of the low-start runs at every corner (row
+       lock_time)
    * - D3
      - Tank switch nodes held weakly at vss follow the swing to -0.4 V and turn
        off units on; held firmly, they make the code do nothing.
      - high
      - Switch nodes go to vdd through large poly resistors when a unit is off
        and to vss when it is on; ``div2_tank`` has a vdd port.
-     - tank AC at all four codes and the off-unit transient at fast (block
-       runs, ``make tank``); the lock bench's ``tank_centre_ghz``
+     - lock bench: tank AC at all four codes, row tank_code_step (at least
+       1 % a code). The off-unit transient at fast with 0.45 V a side is a
+       block run outside CI.
    * - D4
      - vg also charges the two coupling MIMs and the input-pair gates, about
        1.2 pC at slow, which the replica's 0.1 mA takes 12 ns to deliver.
      - high
-     - REPLICA_FIX
-     - divide ``vg_settle_ns`` and ``gate_settle_ns`` at every corner
+     - vg, gp and gn are held at vdd in power-down and the replica's M1 copy
+       discharges them after en, with its full overdrive. The coupling MIMs
+       went from 0.46 to 0.30 pF a side.
+     - divide ``vg_settle_ns`` and ``gate_settle_ns`` at every corner, rows
+       bias_start_vg and bias_start_gates (10 ns)

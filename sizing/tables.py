@@ -10,7 +10,7 @@ import numpy as np
 
 from kit import CORNERS, header
 
-LENGTHS = [0.15, 0.3, 0.5]
+LENGTHS = [0.15, 0.18, 0.3, 0.5]
 WIDTH = 2.0
 VDS = 0.6
 INVERTER_WIDTHS = [0.42, 1.0, 2.0]
@@ -130,7 +130,7 @@ def plot(gmid_rows, delay_rows_, path):
             gm_id = np.array([r["gm_id"] for r in rows])
             density = np.array([r["id_per_um"] for r in rows])
             ft = np.array([r["ft_ghz"] for r in rows])
-            keep = (gm_id > 3) & (gm_id < 28)
+            keep = (gm_id > 3) & (gm_id < 28) & (density > 5e-8)
             label = f"{kind} L={length}"
             axes[0].semilogy(gm_id[keep], density[keep] * 1e6, style, label=label)
             axes[1].plot(gm_id[keep], ft[keep], style, label=label)
@@ -150,7 +150,7 @@ def plot(gmid_rows, delay_rows_, path):
         axis.grid(True, alpha=0.3)
     figure.suptitle(f"sky130 nfet_01v8 / pfet_01v8, |VDS| = {VDS} V, tt 1.8 V 27 C (make tables)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=70)
 
 
 def main():
