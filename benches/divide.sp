@@ -5,7 +5,7 @@ div2 divide bench
 .param fin=4.88g emf=0.6325 mode=1 ten=5n en_idle=0
 .param seed_step=50p seed_sigma=0 tone_amp=0 tone_phase=0
 
-* low-start seed: a tone at half the input in the tank's growing phase
+* low-start seed, a tone at half the input
 vtone tone 0 sin(0 {tone_amp} {fin/2} {ten} 0 {tone_phase})
 gtone xdut.tankn xdut.tankp tone 0 1
 
@@ -34,9 +34,9 @@ echo seed_sigma_na = $&seed_sigma_na
 * size the low-start tone
 * fout and ten repeat fin/2 and ten of the .param line.
 * A noise start is Gaussian in the growing phase, so a wake-up can start far below its rms.
-* The low-start runs replace the noise by a tone of 2 % of the kT/C amplitude, placed in the
-* growing phase found from the locked run. The tone's current gives the passive tank that
-* amplitude at half the input, from |Z| of the same noise run.
+* The low-start runs replace the noise by a tone of 2 % of the kT/C amplitude, placed at the
+* phase at which the noise run locked, which is taken as the growing phase. The tone's current
+* gives the passive tank that amplitude at half the input, from |Z| of the same noise run.
 set fout = 2.44g
 set ten = 5n
 let index = floor(($fout - noise1.frequency[0])/(noise1.frequency[1] - noise1.frequency[0]) + 0.5)

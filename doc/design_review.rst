@@ -115,9 +115,9 @@ the entry says so and the item is listed in ``signoff/pending``.
      - medium
      - For each mode the divide bench adds a run that starts from a tone of
        2 % of the kT/C amplitude, placed in the phase at which the noise run
-       locked, with no noise. Both runs' settling is held to 50 ns. At tt the
-       low start adds 0.4 ns (wide) and 0.8 ns (low power), because the
-       growth is fast.
+       locked, which is taken as the growing phase, with no noise. Both runs'
+       settling is held to 50 ns. At tt the low start adds 1.2 ns (wide) and
+       2.0 ns (low power), because the growth is fast.
      - divide ``settle_ns`` of the low-start runs at every corner (row
        lock_time)
    * - D3

@@ -38,7 +38,7 @@ Every figure below is simulated on the schematic (no block is drawn yet) by `sig
 
 The project adds three rows of its own, from the review of the plan in [doc/design_review.rst](doc/design_review.rst). vg comes within 20 mV of its final value 5.8 to 6.8 ns after en and gp/gn 6.1 to 8.9 ns after en, both against 10 ns (divide bench). Each tank code moves the centre by at least 2.28 % (lock bench, fast), against 1 %.
 
-The divide bench also starts each mode from a tone of 2 % of the tank's kT/C amplitude, placed in the growing phase, with no noise. Those runs settle in 7.2 ns (wide) and 10.9 ns (low power) at tt, and both are held to the 50 ns row. The tank centre with code 1 (tune1 low, tune0 high) is 2.433 GHz at the output in wide mode at tt, 2.329 GHz at slow and 2.539 GHz at fast (lock bench). The highest tank voltage is 2.514 V at fast (band bench), 0.53 V above vdd, which is more than the 0.45 V that the plan allows, and it is listed below.
+The divide bench also starts each mode from a tone of 2 % of the tank's kT/C amplitude, placed at the phase at which the noise run locked, with no noise. Those runs settle in 7.2 ns (wide) and 10.9 ns (low power) at tt, and both are held to the 50 ns row. The tank centre with code 1 (tune1 low, tune0 high) is 2.433 GHz at the output in wide mode at tt, 2.329 GHz at slow and 2.539 GHz at fast (lock bench). The highest tank voltage is 2.514 V at fast (band bench), 0.53 V above vdd, which is more than the 0.45 V that the plan allows, and it is listed below.
 
 ![Enable to lock at tt, from make sim](doc/divide_tt.png)
 
