@@ -125,7 +125,7 @@ reset
 ac lin 1401 1.6g 3.4g
 let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
 wrdata tank_code{code}.txt ztank""")
-    control = simulate.SEED_SIZING + f"""
+    control = f"""
 * tank impedance from the seed's 1 A of AC, en high
 alterparam en_idle = {simulate.given("VDD")}
 reset
@@ -141,9 +141,9 @@ wrdata tank_lp.txt ztank
 * every tank code, wide mode
 alterparam mode = 1
 """ + "\n".join(sweeps)
-    log = simulate.run(simulate.deck("div2 lock set-up", params, control), folder, "setup")
-    sigma = simulate.echoed(log, "seed_sigma")
-    say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {simulate.echoed(log, 'tank_noise') * 1e6:.4g} uV rms on the tank")
+    log = simulate.run(simulate.deck("div2 lock set-up", params, control, sizing=True), folder, "setup")
+    sigma = simulate.echoed(log, "seed_sigma_na") * 1e-9
+    say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {simulate.echoed(log, 'tank_noise_uv'):.4g} uV rms on the tank")
     centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in MODES}
     codes = [tank_centre(folder / f"tank_code{code}.txt") for code in CODES]
     return sigma, centres, codes

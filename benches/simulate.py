@@ -15,19 +15,8 @@ EMF_0DBM = 0.6325
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                     r"Undefined parameter|Unable to open|no such vector|is not a valid|doAnalyses:", re.M)
 
-# Same sizing as the deck benches: the seed's held samples give 2 sigma^2 ts sinc^2(f ts) A^2/Hz,
-# and the noise run gives the tank's integrated noise and |Z|^2 from the seed's 1 S transconductor.
-SEED_SIZING = """noise v(xdut.tankp,xdut.tankn) vseed lin 1000 0.2g 10g
-let seed_step = 50p
-let tank_noise = noise2.onoise_total
-let zsq = (noise1.onoise_spectrum/noise1.inoise_spectrum)^2
-let arg = pi*noise1.frequency*seed_step
-let hold = (sin(arg)/arg)^2
-let span = noise1.frequency[length(arg)-1] - noise1.frequency[0]
-let sigma = sqrt(tank_noise^2/(2*seed_step*mean(zsq*hold)*span))
-echo tank_noise = $&tank_noise
-echo seed_sigma = $&sigma
-"""
+# the seed sizing, run ahead of a deck's own control block
+SEED = ROOT / "benches" / "seed.sp"
 
 
 class SimulationError(Exception):
@@ -59,14 +48,16 @@ def top_level(netlist, folder):
     return path
 
 
-def deck(title, params, control):
-    """A bench deck on the signoff header and netlist, the top level and the fixture."""
+def deck(title, params, control, sizing=False):
+    """A bench deck on the signoff header and netlist, the top level and the fixture; with sizing, the seed's noise run first."""
     folder = Path(given("DIR"))
     top = folder / "div2_top.spice"
     if not top.exists():
         top_level(given("NETLIST"), folder)
     lines = [f"* {title}", f".include {given('HEADER')}", f".include {given('NETLIST')}", f".include {top}", f".include {FIXTURE}"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+    if sizing:
+        lines += [f".include {SEED}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
