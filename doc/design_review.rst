@@ -107,7 +107,7 @@ the entry says so and the item is listed in ``signoff/pending``.
      - Every search must hold one locked and one unlocked simulated point
        around its edge, widens its bracket until it does, and fails with no
        figure when it cannot.
-     - lock bench at every corner; ``tests/test_lock_search.py``
+     - lock bench at every corner; ``tests/test_lock.py``
    * - D2
      - The growing component of the seed is Gaussian, so one noise record can
        start several times above a low-probability start: about 12 % of

@@ -102,4 +102,4 @@ CPU seconds of each bench at each corner, from `make cputime` on this 8-core mac
 | sleep | 3 | 3 | 3 |
 | noise | 3 | 3 | 3 |
 
-That is 2297 CPU seconds in all, of which the lock search takes 72 %. A whole `.ci/run` took CI_WALL on this machine.
+That is 2297 CPU seconds in all, of which the lock search takes 72 %. A whole `.ci/run` on a fresh clone with an empty HOME took 406 s of wall time on this machine: 32 s to install the Python packages, 48 s of pytest and 323 s for the spec check of `signoff run`.
