@@ -1,23 +1,31 @@
 # div2 build and test
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-ifneq ($(wildcard .venv/bin/python),)
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
-endif
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim test pytest pending cputime clean
+# signoff's post steps call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all env tables sim test pytest pending cputime crossings mismatch clean
 
 all: test
 
+# Python environment with the pinned packages
+env: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # gm/ID and inverter delay tables on the kit
-tables:
+tables: env
 	$(PYTHON) sizing/tables.py --out build/tables --png doc/tables.png
 
 # the divider at typical: figures and the enable-to-lock waveform
-sim:
+sim: env
 	$(SIGNOFF) sim signoff/div2.toml divide --corner tt
 	$(PYTHON) benches/plot_divide.py build/signoff/div2.sim.divide/spec/divide/tt build/divide_tt.png
 
@@ -30,19 +38,42 @@ test: pytest
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-pytest:
+pytest: env
 	$(PYTHON) -m pytest -q tests
 
 # CPU seconds of each bench at each corner, one signoff sim each, three at a time
 BENCHES := divide band lock kick sleep noise
 CORNERS := tt slow fast
-cputime:
+cputime: env
 	@mkdir -p build/cputime; rm -f build/cputime/times.txt
 	@for bench in $(BENCHES); do for corner in $(CORNERS); do echo "$$bench $$corner"; done; done | \
 	    xargs -P 3 -n 2 sh -c '/usr/bin/time -q -a -o build/cputime/times.txt -f "$$0 $$1 %U %S %e" \
 	        $(SIGNOFF) sim signoff/div2.toml $$0 --corner $$1 --out build/cputime/$$0.$$1 \
 	        > build/cputime/$$0.$$1.log 2>&1; echo "$$0 $$1 done"'
 	@$(PYTHON) benches/cputime.py build/cputime/times.txt
+
+# the shortest benches at the crossings of the ranges, outside CI
+# Each line of build/crossings/runs.txt is one signoff sim: bench and corner.
+JOBS ?= 3
+CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+crossings: env
+	@mkdir -p build/crossings; rm -f build/crossings/*.log
+	@for corner in $(CROSSINGS); do for bench in divide band kick sleep; do echo "$$bench $$corner"; done; done \
+	    > build/crossings/runs.txt
+	@echo "lock ss_hot" >> build/crossings/runs.txt; echo "lock ff_cold" >> build/crossings/runs.txt
+	@xargs -P $(JOBS) -L 1 sh -c 'LOCK_JOBS=2 $(SIGNOFF) sim corners/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 done"' < build/crossings/runs.txt
+	$(PYTHON) benches/corners.py $$(sed 's|\(.*\) \(.*\)|build/crossings/\1.\2.log|' build/crossings/runs.txt) \
+	    | tee build/crossings/summary.md
+
+# fixed-seed mismatch at tt, outside CI
+mismatch: env
+	@mkdir -p build/mismatch; rm -f build/mismatch/*.log
+	@printf '%s\n' "divide 10" "band 10" "lock 3" | xargs -P $(JOBS) -L 1 sh -c \
+	    'LOCK_JOBS=2 $(SIGNOFF) sim signoff/div2.toml $$0 --corner tt --samples $$1 --out build/mismatch/$$0 \
+	    > build/mismatch/$$0.log 2>&1; echo "$$0 done"'
+	$(PYTHON) benches/corners.py build/mismatch/divide.log build/mismatch/band.log build/mismatch/lock.log \
+	    | tee build/mismatch/summary.md
 
 pending:
 	@echo "== signoff/pending"

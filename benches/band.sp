@@ -14,33 +14,40 @@ set wr_vecnames
 
 alterparam seed_sigma = $&sigma
 
-* band edges and centre in wide mode, each from power-up
-foreach mhz 4800 4880 4967
+* each mode's specified edges and the band, each from power-up
+* A run's name is the mode's initial and the input in MHz.
+foreach run w4600 w4800 w4880 w4967 w5000 l4780 l4800 l4880 l4967 l4980
+  strslice initial $run 0 1
+  strslice mhz $run 1 4
+  strcmp other $initial w
+  if $other = 0
+    set mode_name = wide
+    alterparam mode = 1
+  else
+    set mode_name = lp
+    alterparam mode = 0
+  end
   alterparam fin = {$mhz}e6
   reset
-  save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn)
+  save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(rfp) v(rfn)
+  .include stress_save.sp
   tran 5p 100n 0 5p
   let tankp = v(xdut.tankp)
   let tankn = v(xdut.tankn)
   let tank = tankp - tankn
   let out = v(outp) - v(outn)
   let rf = v(sp) - v(sn)
-  wrdata band_wide_{$mhz}.txt tank out rf tankp tankn
-end
+  let sp = v(sp)
+  let rfp = v(rfp)
+  let rfn = v(rfn)
+  wrdata band_{$mode_name}_{$mhz}.txt tank out rf tankp tankn sp rfp rfn
 
-* the same in low-power mode
-alterparam mode = 0
-foreach mhz 4800 4880 4967
-  alterparam fin = {$mhz}e6
-  reset
-  save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn)
-  tran 5p 100n 0 5p
-  let tankp = v(xdut.tankp)
-  let tankn = v(xdut.tankn)
-  let tank = tankp - tankn
-  let out = v(outp) - v(outn)
-  let rf = v(sp) - v(sn)
-  wrdata band_lp_{$mhz}.txt tank out rf tankp tankn
+  * the largest voltage across each device
+  * The 1 ns after the en edge at 5 ns is left out: the enable buffers' own switching kicks their
+  * outputs 0.1 V past the rails for about 0.1 ns there.
+  let stress_keep = (time lt 5n) + (time gt 6n)
+  echo stress run $mode_name $mhz
+  .include stress.sp
 end
 .endc
 .end

@@ -24,6 +24,7 @@ STOP_NS = 100
 class Edge:
     name: str
     mode: str
+    spec_ghz: float
     locked_ghz: float
     unlocked_ghz: float
 
@@ -32,14 +33,15 @@ class Edge:
 # They hold the schematic's edges at tt (2.96, 6.69, 3.86 and 6.01 GHz) moved by the tank's
 # -5 % and +5.6 % corner spread; a search widens its bracket where an edge lies outside.
 EDGES = [
-    Edge("wide_low_ghz", "wide", 3.20, 2.70),
-    Edge("wide_high_ghz", "wide", 6.20, 7.20),
-    Edge("lp_low_ghz", "lp", 4.15, 3.60),
-    Edge("lp_high_ghz", "lp", 5.65, 6.45),
+    Edge("wide_low_ghz", "wide", 4.60, 3.20, 2.70),
+    Edge("wide_high_ghz", "wide", 5.00, 6.20, 7.20),
+    Edge("lp_low_ghz", "lp", 4.78, 4.15, 3.60),
+    Edge("lp_high_ghz", "lp", 4.98, 5.65, 6.45),
 ]
 
 MODES = {"wide": 1, "lp": 0}
 CODES = (0, 1, 2, 3)
+SWEEP = "ac lin 2001 1.0g 4.0g"
 
 _print_lock = threading.Lock()
 
@@ -54,43 +56,69 @@ def say(text):
 
 
 def search(edge, locks, resolution=RESOLUTION_GHZ, widen_limit=WIDEN_LIMIT):
-    """The locked frequency next to the edge, within the resolution, from simulated points only.
+    """The locked frequency at the edge of the lock region around the band centre, from simulated points only.
 
-    locks(ghz) simulates one point and tells whether it locked.
+    locks(ghz) simulates one point and tells whether it locked. The specification's edge runs first. Where it
+    does not lock, the edge lies between it and the band centre, so that a hole at the band's edge cannot
+    hide behind a lock region further out. The edge returned is the innermost change from locked to unlocked
+    among every point simulated, within the resolution.
     """
-    inside, outside = edge.locked_ghz, edge.unlocked_ghz
-    outward = 1.0 if outside > inside else -1.0
-    step = abs(outside - inside)
-    inside_locks, outside_locks = locks(inside), locks(outside)
+    points = {}
+    outward = 1.0 if edge.unlocked_ghz > edge.locked_ghz else -1.0
 
-    # widen, twice as far each time, until one point locks and the other does not
+    def probe(ghz):
+        ghz = round(ghz, 3)
+        if ghz not in points:
+            points[ghz] = bool(locks(ghz))
+        return points[ghz]
+
+    # the specification's edge, else the centre
+    if not probe(edge.spec_ghz):
+        if not probe(CENTRE_GHZ):
+            raise NoBracket(f"{edge.name}: neither {edge.spec_ghz} GHz nor the centre ({CENTRE_GHZ} GHz) locks")
+    else:
+        widen(edge, probe, outward, widen_limit)
+
+    # bisect the innermost change from locked to unlocked
+    while True:
+        side = [ghz for ghz in points if (ghz - CENTRE_GHZ) * outward >= 0]
+        unlocked = [ghz for ghz in side if not points[ghz]]
+        if not unlocked:
+            raise NoBracket(f"{edge.name}: every point simulated locks, out to {max(side, key=lambda g: abs(g - CENTRE_GHZ))} GHz")
+        boundary = min(unlocked, key=lambda ghz: abs(ghz - CENTRE_GHZ))
+        locked = [ghz for ghz in side if points[ghz] and abs(ghz - CENTRE_GHZ) < abs(boundary - CENTRE_GHZ)]
+        if not locked:
+            raise NoBracket(f"{edge.name}: no locked point inside the unlocked one at {boundary} GHz")
+        inside = max(locked, key=lambda ghz: abs(ghz - CENTRE_GHZ))
+        if abs(boundary - inside) <= resolution + 1e-9:
+            return inside
+        probe((inside + boundary) / 2)
+
+
+def widen(edge, probe, outward, widen_limit):
+    """Widen the bracket, twice as far each time, until one point locks and the other does not."""
+    inside, outside = edge.locked_ghz, edge.unlocked_ghz
+    step = abs(outside - inside)
+    inside_locks, outside_locks = probe(inside), probe(outside)
+
     # An unlocked point moves inward no further than the band centre, where the divide bench runs.
     for _ in range(widen_limit):
         if inside_locks and not outside_locks:
-            break
+            return
         step *= 2
         if not inside_locks:
             if inside == CENTRE_GHZ:
                 break
             outside, outside_locks = inside, False
             inside = round(max(inside - step, CENTRE_GHZ) if outward > 0 else min(inside + step, CENTRE_GHZ), 3)
-            inside_locks = locks(inside)
+            inside_locks = probe(inside)
         else:
             inside, inside_locks = outside, True
             outside = round(outside + outward * step, 3)
-            outside_locks = locks(outside)
+            outside_locks = probe(outside)
     if not (inside_locks and not outside_locks):
         raise NoBracket(f"{edge.name}: no locked and unlocked pair after {widen_limit} widenings "
                         f"(last {inside} GHz {'locked' if inside_locks else 'unlocked'}, {outside} GHz {'locked' if outside_locks else 'unlocked'})")
-
-    # bisect to the resolution
-    while abs(outside - inside) > resolution + 1e-9:
-        middle = round((inside + outside) / 2, 3)
-        if locks(middle):
-            inside = middle
-        else:
-            outside = middle
-    return inside
 
 
 def point(edge, ghz, sigma, folder):
@@ -117,36 +145,25 @@ def setup(folder):
     Centres come from the tank's impedance with en high and no input.
     """
     params = {"fin": "4.88g", "emf": 0, "mode": 1, "ten": f"{EN_NS}n", "en_idle": 0, "seed_step": "50p", "seed_sigma": 0}
-    sweeps = []
-    for code in CODES:
-        sweeps.append(f"""alterparam code1 = {code >> 1}
-alterparam code0 = {code & 1}
-reset
-ac lin 1401 1.6g 3.4g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_code{code}.txt ztank""")
-    control = f"""
-* tank impedance from the seed's 1 A of AC, en high
-alterparam en_idle = {simulate.given("VDD")}
-reset
-ac lin 1401 1.6g 3.4g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_wide.txt ztank
-alterparam mode = 0
-reset
-ac lin 1401 1.6g 3.4g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_lp.txt ztank
 
-* every tank code, wide mode
-alterparam mode = 1
-""" + "\n".join(sweeps)
+    # tank impedance from the seed's 1 A of AC, en high, each mode and then every code in wide mode
+    control = [f"alterparam en_idle = {simulate.given('VDD')}"]
+    control += [tank_sweep(f"tank_{mode}.txt", mode=level) for mode, level in MODES.items()]
+    control += [tank_sweep(f"tank_code{code}.txt", mode=MODES["wide"], code1=code >> 1, code0=code & 1) for code in CODES]
+    control = "\n".join(control)
     log = simulate.run(simulate.deck("div2 lock set-up", params, control, sizing=True), folder, "setup")
     sigma = simulate.echoed(log, "seed_sigma_na") * 1e-9
     say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {simulate.echoed(log, 'tank_noise_uv'):.4g} uV rms on the tank")
     centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in MODES}
     codes = [tank_centre(folder / f"tank_code{code}.txt") for code in CODES]
     return sigma, centres, codes
+
+
+def tank_sweep(file, **values):
+    """Control lines of one AC sweep of the tank impedance with the given parameters."""
+    lines = [f"alterparam {name} = {value}" for name, value in values.items()]
+    lines += ["reset", SWEEP, "let ztank = mag(v(xdut.tankp) - v(xdut.tankn))", f"wrdata {file} ztank"]
+    return "\n".join(lines)
 
 
 def code_step_pct(centres):
@@ -161,6 +178,8 @@ def tank_centre(path):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise simulate.SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 5 or not np.all(np.isfinite(data)):
+        raise simulate.SimulationError(f"{path}: not a tank impedance sweep")
     frequency, impedance = data[:, 0], data[:, 1]
     top = int(np.argmax(impedance))
     if top in (0, len(impedance) - 1):

@@ -16,10 +16,13 @@ SETTLE_DEG = 5.0
 NODE_SETTLE_V = 0.020
 KICK_WINDOW_S = 2e-9
 RESIDUAL_DELAY_S = 100e-9
+SAMPLES_PER_CYCLE = 64
 
 DIVIDE_RUNS = {"wide": "divide_wide.txt", "lp": "divide_lp.txt"}
 LOW_START_RUNS = {"wide": "divide_wide_low.txt", "lp": "divide_lp_low.txt"}
-BAND_GHZ = (4.800, 4.880, 4.967)
+BAND_GHZ = {"wide": (4.600, 4.800, 4.880, 4.967, 5.000), "lp": (4.780, 4.800, 4.880, 4.967, 4.980)}
+IMPEDANCE_GHZ = (4.600, 4.880, 5.000)
+SOURCE_OHM = 50.0
 
 
 class MeasureError(Exception):
@@ -28,20 +31,45 @@ class MeasureError(Exception):
 
 @dataclasses.dataclass
 class Lock:
+    """The output's component at half the input, one value for each output cycle (two input cycles)."""
     times: np.ndarray
     phases: np.ndarray
-    drift_deg: float
+    amplitudes: np.ndarray
+    crossings: np.ndarray
+    windowed: int
     tank_vpp: float
     out_vpp: float
     period: float
 
     @property
+    def window(self):
+        return slice(-DRIFT_CYCLES, None)
+
+    @property
+    def divided(self):
+        """Exactly one output cycle to two input cycles, at the locking amplitude, in every cycle of the window."""
+        if len(self.times) < DRIFT_CYCLES:
+            return False
+        return bool(np.all(self.crossings[self.window] == 1) and self.windowed == DRIFT_CYCLES
+                    and np.min(self.amplitudes[self.window]) >= LOCK_SWING_V)
+
+    @property
+    def drift_deg(self):
+        if len(self.times) < DRIFT_CYCLES:
+            return math.nan
+        return float(np.ptp(self.phases[self.window]))
+
+    @property
     def locked(self):
-        return self.drift_deg < LOCK_DRIFT_DEG and self.tank_vpp > LOCK_SWING_V
+        return self.divided and self.drift_deg < LOCK_DRIFT_DEG and self.tank_vpp > LOCK_SWING_V
 
     @property
     def final_deg(self):
-        return float(np.mean(self.phases[-(DRIFT_CYCLES + 1):]))
+        return float(np.mean(self.phases[self.window]) % 360.0)
+
+    @property
+    def out_component_vpp(self):
+        return float(np.min(self.amplitudes[self.window])) if len(self.times) >= DRIFT_CYCLES else math.nan
 
 
 def read_waveforms(path, names):
@@ -102,47 +130,72 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(values, times) / (times[-1] - times[0]))
 
 
-def input_period(time, rf):
+def component(time, signal, start, stop, harmonic=1):
+    """Complex amplitude (peak) of the signal's harmonic over one period from start to stop, as A e^(j phase) of A cos."""
+    grid = start + (stop - start) * (np.arange(SAMPLES_PER_CYCLE) + 0.5) / SAMPLES_PER_CYCLE
+    turn = np.exp(-2j * np.pi * harmonic * (grid - start) / (stop - start))
+    return complex(2 * np.mean(np.interp(grid, time, signal) * turn))
+
+
+def input_edges(time, rf):
     edges = rising_crossings(time, rf)
     if len(edges) < 3:
         raise MeasureError("the input has fewer than three cycles")
-    return float(np.mean(np.diff(edges)))
+    return edges
 
 
-def output_phase(time, out, rf):
-    """Phase in degrees of each rising output crossing against half the input, unwrapped."""
-    inputs = rising_crossings(time, rf)
-    if len(inputs) < 3:
-        raise MeasureError("the input has fewer than three cycles")
-    outputs = rising_crossings(time, out)
-    outputs = outputs[(outputs >= inputs[0]) & (outputs < inputs[-1])]
-    if len(outputs) == 0:
-        return outputs, outputs
+def output_cycles(time, out, rf):
+    """Start time, phase, fin/2 amplitude (peak to peak) and count of rising crossings of each output cycle,
+    the rising crossings of the last 20 cycles together, and the cycles' spans.
 
-    # count input cycles from time zero at each output crossing
-    # Half the input has two phases 180 degrees apart, so the count starts where the source starts.
-    index = np.searchsorted(inputs, outputs, side="right") - 1
-    first = round((inputs[0] - time[0]) / np.mean(np.diff(inputs)))
-    cycles = first + index + (outputs - inputs[index]) / (inputs[index + 1] - inputs[index])
-    phases = np.unwrap(360.0 * np.arange(len(outputs)) - 180.0 * cycles, period=360.0)
-    return outputs, phases - 360.0 * math.floor(phases[-1] / 360.0)
+    An output cycle spans two input cycles, paired from the start of the source so that the phase keeps its
+    reference through the run. The phase is that of the output's own component at half the input, in degrees
+    against sin(pi fin t): a sine that leads half the input by 30 degrees reads 30.
+    """
+    edges = input_edges(time, rf)
+    first = round((edges[0] - time[0]) / np.mean(np.diff(edges)))
+    starts = edges[(first + np.arange(len(edges))) % 2 == 0]
+    spans = list(zip(starts[:-1], starts[1:]))
+    level = float(np.mean(out[time >= edges[len(edges) // 2]]))
+    crossings_at = rising_crossings(time, out, level)
+    times, phases, amplitudes = [], [], []
+    for start, stop in spans:
+        value = component(time, out, start, stop)
+        times.append(start)
+        phases.append(math.degrees(np.angle(value)) + 90.0)
+        amplitudes.append(2 * abs(value))
+    phases = np.unwrap(np.array(phases), period=360.0)
+    if len(phases):
+        phases = phases - 360.0 * math.floor(phases[-1] / 360.0)
+
+    # count crossings over one period centred on the one that the component's phase places
+    # The centres follow the unwrapped phase, so that neighbouring windows neither overlap nor leave a gap.
+    lengths = np.array([stop - start for start, stop in spans])
+    centres = np.array(times) - phases / 360.0 * lengths
+    counts = np.array([np.count_nonzero((crossings_at >= centre - length / 2) & (crossings_at < centre + length / 2))
+                       for centre, length in zip(centres, lengths)], dtype=int)
+
+    # count the crossings of the last 20 cycles together too, since the single counts can share a crossing
+    windowed = 0
+    if len(spans) >= DRIFT_CYCLES:
+        low = centres[-DRIFT_CYCLES] - lengths[-DRIFT_CYCLES] / 2
+        high = centres[-1] + lengths[-1] / 2
+        windowed = int(np.count_nonzero((crossings_at >= low) & (crossings_at < high)))
+    return np.array(times), phases, np.array(amplitudes), counts, windowed, spans
 
 
 def assess(wave, tank="tank"):
-    """Phase, drift and swing of a run with input, judged at its end."""
+    """Lock, phase and swing of a run with input, judged on its last 20 output cycles."""
     time = wave["time"]
-    period = 2 * input_period(time, wave["rf"])
-    times, phases = output_phase(time, wave["out"], wave["rf"])
-    end = time[-1]
+    times, phases, amplitudes, counts, windowed, spans = output_cycles(time, wave["out"], wave["rf"])
+    if len(spans) < DRIFT_CYCLES:
+        raise MeasureError(f"the run holds only {len(spans)} output cycles, fewer than {DRIFT_CYCLES}")
+    period = float(np.mean([stop - start for start, stop in spans[-DRIFT_CYCLES:]]))
+    start, end = spans[-DRIFT_CYCLES][0], spans[-1][1]
 
-    # measure drift over the last 20 output cycles, if the output still runs at the end
-    last = DRIFT_CYCLES + 1
-    if len(times) >= last and times[-1] >= end - 2 * period and times[-last] >= end - 2 * last * period:
-        drift = float(np.ptp(phases[-last:]))
-    else:
-        drift = math.nan
-    start = end - DRIFT_CYCLES * period
-    return Lock(times, phases, drift, window_ptp(time, wave[tank], start, end), window_ptp(time, wave["out"], start, end), period)
+    # take the swing of the smallest output cycle in the window
+    swing = min(window_ptp(time, wave["out"], low, high) for low, high in spans[-DRIFT_CYCLES:])
+    return Lock(times, phases, amplitudes, counts, windowed, window_ptp(time, wave[tank], start, end), swing, period)
 
 
 def settle_time(lock, enable):
@@ -201,6 +254,11 @@ def _say(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def judged_drift(lock):
+    """Drift of a divided output with a grown tank, as the lock criterion judges it; nan for any other output."""
+    return lock.drift_deg if lock.divided and lock.tank_vpp > LOCK_SWING_V else math.nan
+
+
 def divide(folder):
     figures, powers = [], {}
     for mode, file in DIVIDE_RUNS.items():
@@ -210,10 +268,9 @@ def divide(folder):
         state = "locked" if lock.locked else "not locked"
         _say(f"divide {mode}: {state}, drift {lock.drift_deg:.3g} deg, tank {lock.tank_vpp * 1e3:.4g} mVpp")
 
-        # judge drift only with a grown tank, as the lock criterion says
         time = wave["time"]
         gates = [node_settle(time, wave[gate], enable, lock.period) for gate in ("gp", "gn")]
-        figures += [("drift_deg", lock.drift_deg if lock.tank_vpp > LOCK_SWING_V else math.nan),
+        figures += [("drift_deg", judged_drift(lock)),
                     ("settle_ns", settle_time(lock, enable) * 1e9),
                     ("tank_vpp_mv", lock.tank_vpp * 1e3),
                     ("vg_settle_ns", node_settle(time, wave["vg"], enable, lock.period) * 1e9),
@@ -226,7 +283,7 @@ def divide(folder):
         lock = assess(wave)
         state = "locked" if lock.locked else "not locked"
         _say(f"divide {mode} from a low start: {state}, drift {lock.drift_deg:.3g} deg, tank {lock.tank_vpp * 1e3:.4g} mVpp")
-        figures += [("drift_deg", lock.drift_deg if lock.tank_vpp > LOCK_SWING_V else math.nan),
+        figures += [("drift_deg", judged_drift(lock)),
                     ("settle_ns", settle_time(lock, enable_time(wave)) * 1e9)]
 
     # print only once every run is measured
@@ -234,12 +291,62 @@ def divide(folder):
         _show(name, value)
 
 
+def input_impedance(wave, lock):
+    """Differential impedance at the input pins at the input frequency, over the last 20 output cycles."""
+    time = wave["time"]
+    start, stop = lock.times[-DRIFT_CYCLES], lock.times[-1] + lock.period
+    harmonic = 2 * DRIFT_CYCLES
+    voltage = component(time, wave["rfp"] - wave["rfn"], start, stop, harmonic)
+    current = component(time, (wave["sp"] - wave["rfp"]) / (SOURCE_OHM / 2), start, stop, harmonic)
+    if abs(current) == 0:
+        raise MeasureError("no current flows into the input")
+    return voltage / current
+
+
+def return_loss_db(impedance):
+    reflection = (impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)
+    return -20 * math.log10(abs(reflection))
+
+
+def device_stress(folder):
+    """The largest voltage across any two terminals of any device, with the device, the pair and the run.
+
+    run.log holds 'stress run MODE MHZ' ahead of each run's 'stress DEVICE PAIR VOLTS' lines.
+    """
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    probes = (Path(__file__).parent / "stress.sp").read_text().count("echo stress ")
+    runs, current = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0] != "stress":
+            continue
+        if len(words) == 4 and words[1] == "run":
+            current = f"{words[2]} {words[3]} MHz"
+            runs[current] = []
+            continue
+        try:
+            device, pair, volts = words[1], words[2], float(words[3])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unreadable stress line '{line.strip()}'") from None
+        if current is None or len(words) != 4 or not math.isfinite(volts):
+            raise MeasureError(f"{path}: unreadable stress line '{line.strip()}'")
+        runs[current].append((volts, device, pair))
+    if not runs:
+        raise MeasureError(f"{path}: no stress lines")
+    if short := [run for run, values in runs.items() if len(values) != probes]:
+        raise MeasureError(f"{path}: {', '.join(short)} printed a number of stress lines other than {probes}")
+    return max((value + (run,) for run, values in runs.items() for value in values), key=lambda item: item[0])
+
+
 def band(folder):
+    folder = Path(folder)
     figures, peak = [], -math.inf
-    for mode in ("wide", "lp"):
-        for ghz in BAND_GHZ:
+    for mode, frequencies in BAND_GHZ.items():
+        for ghz in frequencies:
             file = folder / f"band_{mode}_{round(ghz * 1000)}.txt"
-            wave = read_waveforms(file, ["tank", "out", "rf", "tankp", "tankn"])
+            wave = read_waveforms(file, ["tank", "out", "rf", "tankp", "tankn", "rfp", "rfn", "sp"])
             lock = assess(wave)
             measured = 2 / lock.period / 1e9
             if abs(measured / ghz - 1) > 1e-3:
@@ -250,7 +357,14 @@ def band(folder):
             # leave out the swing of an output that is not divided
             figures.append(("vpp_mv", lock.out_vpp * 1e3 if lock.locked else math.nan))
             peak = max(peak, float(np.max(wave["tankp"])), float(np.max(wave["tankn"])))
-    for name, value in figures + [("tank_peak_v", peak)]:
+            if any(abs(ghz - point) < 1e-6 for point in IMPEDANCE_GHZ):
+                impedance = input_impedance(wave, lock)
+                _say(f"band {mode} {ghz:.3f} GHz: input {impedance.real:.1f} {impedance.imag:+.1f}j ohm")
+                figures += [("zin_re_ohm", impedance.real), ("zin_im_ohm", impedance.imag),
+                            ("return_loss_db", return_loss_db(impedance))]
+    volts, device, pair, run = device_stress(folder)
+    _say(f"band: worst device stress {volts:.3f} V, {device} {pair}, {run}")
+    for name, value in figures + [("tank_peak_v", peak), ("stress_v", volts)]:
         _show(name, value)
 
 

@@ -1,27 +1,30 @@
 """Tests of the div2 lock-edge search"""
 
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import lock  # noqa: E402
+import measure  # noqa: E402
 
-LOW = lock.Edge("wide_low_ghz", "wide", 4.60, 4.44)
-HIGH = lock.Edge("wide_high_ghz", "wide", 5.00, 5.16)
+LOW = lock.Edge("wide_low_ghz", "wide", 4.60, 4.60, 4.44)
+HIGH = lock.Edge("wide_high_ghz", "wide", 5.00, 5.00, 5.16)
 
 
 class Divider:
-    """Locks between two frequencies and records every simulated point."""
+    """Locks between two frequencies, less any holes, and records every simulated point."""
 
-    def __init__(self, low, high):
-        self.low, self.high, self.points = low, high, []
+    def __init__(self, low, high, holes=()):
+        self.low, self.high, self.holes, self.points = low, high, holes, []
 
     def __call__(self, ghz):
         self.points.append(ghz)
-        return self.low <= ghz <= self.high
+        return self.low <= ghz <= self.high and not any(start <= ghz <= stop for start, stop in self.holes)
 
 
 @pytest.mark.parametrize("edge_ghz", [4.553, 4.437, 4.70, 4.30, 3.93])
@@ -54,7 +57,28 @@ def test_divider_that_never_locks_fails_at_the_centre():
     divider = Divider(9.0, 9.5)
     with pytest.raises(lock.NoBracket):
         lock.search(LOW, divider)
-    assert divider.points == [4.60, 4.44, lock.CENTRE_GHZ]
+    assert divider.points == [4.60, lock.CENTRE_GHZ]
+
+
+@pytest.mark.parametrize("edge, hole, low, high", [
+    (LOW, (4.50, 4.70), 4.70, 4.71),
+    (HIGH, (4.95, 5.05), 4.94, 4.95),
+    (lock.Edge("lp_low_ghz", "lp", 4.78, 4.15, 3.60), (4.60, 4.80), 4.80, 4.81),
+])
+def test_hole_at_the_specified_edge_sets_the_edge(edge, hole, low, high):
+    print(f"{edge.name}: a divider that locks from 3.2 to 6.0 GHz except {hole[0]} to {hole[1]} GHz")
+    divider = Divider(3.2, 6.0, [hole])
+    found = lock.search(edge, divider)
+    assert low - 1e-9 <= found <= high + 1e-9
+    assert found in divider.points
+
+
+def test_unlocked_point_inside_the_bracket_moves_the_edge_in():
+    print("a divider that locks from 3.0 GHz but not from 3.90 to 4.10 GHz, searched from 4.0 and 3.6 GHz")
+    edge = lock.Edge("lp_low_ghz", "lp", 4.78, 4.00, 3.60)
+    divider = Divider(3.0, 6.0, [(3.90, 4.10)])
+    found = lock.search(edge, divider)
+    assert 4.10 < found <= 4.11 + 1e-9
 
 
 @pytest.mark.parametrize("edge, low, high", [(LOW, 1.0, 9.0), (LOW, 2.1, 5.1), (HIGH, 4.4, 7.5)])
@@ -93,3 +117,52 @@ def test_code_step_is_the_smallest_step(centres, expected):
 def test_code_that_raises_the_centre_gives_a_negative_step():
     print("code 2 sets the centre above code 1")
     assert lock.code_step_pct([2.50, 2.40, 2.45, 2.30]) < 0
+
+
+def test_tank_centre_of_a_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "tank.txt"
+    rows = [(2.40e9, 100.0), (2.41e9, float("nan")), (2.42e9, 200.0), (2.43e9, 190.0), (2.44e9, 120.0)]
+    path.write_text(" frequency ztank\n" + "".join(f" {f:.6e} {z:.6e}\n" for f, z in rows))
+    with pytest.raises(lock.simulate.SimulationError):
+        lock.tank_centre(path)
+
+
+def test_tank_sweep_covers_every_output_that_a_search_can_reach():
+    words = lock.SWEEP.split()
+    start, stop = (float(word.rstrip("g")) for word in words[-2:])
+    reach = [ghz / 2 for edge in lock.EDGES for ghz in (edge.locked_ghz, edge.unlocked_ghz, edge.spec_ghz)]
+    print(f"sweep {start} to {stop} GHz, outputs {min(reach)} to {max(reach)} GHz")
+    assert start <= min(reach) and max(reach) <= stop
+
+
+# one simulated point, with ngspice replaced by a waveform writer
+
+def fake_netlist(folder):
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("div2_core", "div2_bias", "div2_couple", "div2_tank", "div2_buf")))
+    return path
+
+
+@pytest.mark.parametrize("out_ratio, locked", [(0.5, True), (0.25, False)])
+def test_point_reports_what_the_run_shows(tmp_path, monkeypatch, out_ratio, locked):
+    print(f"the run's output is at {out_ratio} of the input")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(fake_netlist(tmp_path)))
+    decks = []
+
+    def run(text, folder, name="run"):
+        decks.append(text)
+        stop = float(re.search(r"(?m)^tran \S+ (\d+)n", text)[1]) * 1e-9
+        fin = float(re.search(r"fin=([\d.]+)g", text)[1]) * 1e9
+        time = np.arange(0, stop + 1e-12, 5e-12)
+        data = np.column_stack([time, 0.4 * np.sin(2 * np.pi * out_ratio * fin * time),
+                                0.3 * np.sin(2 * np.pi * out_ratio * fin * time), 0.63 * np.sin(2 * np.pi * fin * time)])
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / "lock.txt", data, fmt="% .8e", header="time tank out rf", comments=" ")
+        return ""
+
+    monkeypatch.setattr(lock.simulate, "run", run)
+    assert lock.point(LOW, 4.6, 4e-7, tmp_path) is locked
+    assert re.search(r"(?m)^tran 5p 100n", decks[0])
+    assert "seed_sigma=4e-07" in decks[0]

@@ -85,8 +85,19 @@ def test_drift_over_twenty_output_cycles():
     print("drift of a 1 MHz offset over 20 output cycles")
     time = grid()
     lock = assess(time, run(time, 0.0, out_frequency=FIN / 2 + 1e6))
-    assert lock.drift_deg == pytest.approx(360 * 1e6 * 20 * PERIOD, rel=0.01)
+    assert lock.drift_deg == pytest.approx(360 * 1e6 * (measure.DRIFT_CYCLES - 1) * PERIOD, rel=0.01)
     assert lock.locked
+
+
+@pytest.mark.parametrize("drift, locked", [(8.0, True), (12.0, False)])
+def test_drift_limit_is_ten_degrees(drift, locked):
+    print(f"phase ramps by {drift} deg over the last 20 output cycles")
+    time = grid()
+    start = time[-1] - measure.DRIFT_CYCLES * PERIOD
+    phase = np.clip((time - start) / (measure.DRIFT_CYCLES * PERIOD), 0, 1) * drift * measure.DRIFT_CYCLES / (measure.DRIFT_CYCLES - 1)
+    lock = assess(time, run(time, phase))
+    assert lock.drift_deg == pytest.approx(drift, abs=0.6)
+    assert lock.locked is locked
 
 
 def test_drift_of_a_steady_output_is_nil():
@@ -121,8 +132,84 @@ def test_dead_output_has_no_drift(stop):
     columns = run(time, 0.0)
     columns["out"] = np.where(time < stop, columns["out"], 1e-3)
     lock = assess(time, columns)
-    assert math.isnan(lock.drift_deg)
+    assert math.isnan(measure.judged_drift(lock))
     assert not lock.locked
+
+
+# what the lock criterion refuses
+
+@pytest.mark.parametrize("swing, locked", [(0.055, True), (0.045, False)])
+def test_lock_needs_fifty_millivolts_of_output_at_half_the_input(swing, locked):
+    print(f"output of {swing * 1e3:g} mVpp at half the input")
+    time = grid()
+    columns = run(time, 25.0)
+    columns["out"] = swing / 2 * np.sin(np.pi * FIN * time + np.radians(25.0))
+    lock = assess(time, columns)
+    assert lock.out_component_vpp == pytest.approx(swing, rel=1e-3)
+    assert lock.locked is locked
+
+
+def test_output_at_a_quarter_of_the_input_is_not_locked():
+    print("output and tank at fin/4")
+    time = grid()
+    lock = assess(time, run(time, 0.0, out_frequency=FIN / 4))
+    assert not lock.divided
+    assert not lock.locked
+    assert math.isnan(measure.judged_drift(lock))
+
+
+def test_feed_through_is_not_locked():
+    print("60 mVpp of feed-through at fin plus 5 mV at fin/2 on the output, a grown tank")
+    time = grid()
+    columns = run(time, 0.0)
+    columns["out"] = 0.030 * np.sin(2 * np.pi * FIN * time) + 0.005 * np.sin(np.pi * FIN * time)
+    lock = assess(time, columns)
+    assert lock.out_component_vpp == pytest.approx(0.010, rel=0.01)
+    assert not lock.divided
+    assert not lock.locked
+
+
+def test_output_with_two_crossings_a_cycle_is_not_locked():
+    print("a strong third harmonic that doubles the output's crossings")
+    time = grid()
+    angle = np.pi * FIN * time
+    columns = run(time, 0.0)
+    columns["out"] = 0.1 * np.sin(angle) + 0.2 * np.sin(3 * angle)
+    lock = assess(time, columns)
+    assert lock.out_component_vpp == pytest.approx(0.2, rel=1e-3)
+    assert np.all(lock.crossings[-measure.DRIFT_CYCLES:] == 3)
+    assert not lock.locked
+
+
+def test_output_that_grows_through_the_threshold_is_not_locked():
+    print("output component grows from 30 to 70 mVpp over the last 20 output cycles")
+    time = grid()
+    start = time[-1] - measure.DRIFT_CYCLES * PERIOD
+    swing = 0.030 + 0.040 * np.clip((time - start) / (measure.DRIFT_CYCLES * PERIOD), 0, 1)
+    columns = run(time, 0.0)
+    columns["out"] = swing / 2 * np.sin(np.pi * FIN * time)
+    lock = assess(time, columns)
+    assert lock.out_component_vpp < 0.035
+    assert not lock.locked
+
+
+def test_swing_is_taken_over_the_last_twenty_cycles():
+    print("a 2 V spike at 30 ns, then 0.5 Vpp")
+    time = grid()
+    columns = run(time, 0.0)
+    columns["out"] = columns["out"] + np.where(np.abs(time - 30e-9) < 20e-12, 1.0, 0.0)
+    lock = assess(time, columns)
+    assert lock.out_vpp == pytest.approx(0.5, rel=1e-3)
+
+
+def test_swing_is_the_smallest_cycle():
+    print("the output sags to 0.3 Vpp in one cycle of the last twenty")
+    time = grid()
+    columns = run(time, 0.0)
+    middle = time[-1] - 10.5 * PERIOD
+    columns["out"] = columns["out"] * np.where(np.abs(time - middle) < PERIOD / 2, 0.6, 1.0)
+    lock = assess(time, columns)
+    assert lock.out_vpp == pytest.approx(0.3, rel=0.01)
 
 
 # settling
@@ -255,35 +342,141 @@ def test_divide_with_a_small_tank_prints_no_drift(tmp_path, capsys):
     assert math.isnan(found["settle_ns"][1])
 
 
-def band_folder(folder, swings, peaks):
-    """Six band runs with the given output swings and (tankp, tankn) peaks in volts."""
-    runs = [(mode, ghz) for mode in ("wide", "lp") for ghz in measure.BAND_GHZ]
-    for (mode, ghz), swing, (high_p, high_n) in zip(runs, swings, peaks):
-        time = grid(60e-9)
+BAND_RUNS = [(mode, ghz) for mode, frequencies in measure.BAND_GHZ.items() for ghz in frequencies]
+STRESS_PROBES = (ROOT / "benches" / "stress.sp").read_text().count("echo stress ")
+
+
+def stress_log(folder, worst=None):
+    """run.log with 1.0 V on every probe of every band run, and worst = (run index, volts) on one device."""
+    lines = ["Note: ngspice header"]
+    for index, (mode, ghz) in enumerate(BAND_RUNS):
+        lines.append(f"stress run {mode} {round(ghz * 1000)}")
+        for probe in range(STRESS_PROBES):
+            volts = worst[1] if worst and index == worst[0] and probe == 7 else 1.0
+            lines.append(f"stress xcore.xm{probe} gs {volts:.6e}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def band_folder(folder, swings, peaks, impedance=complex(40, 30), worst=(0, 1.5)):
+    """The band runs with the given output swings, (tankp, tankn) peaks in volts and input impedance in ohm."""
+    for (mode, ghz), swing, (high_p, high_n) in zip(BAND_RUNS, swings, peaks):
+        time = grid(60e-9, 4e-12)
         fin = ghz * 1e9
         angle = np.pi * fin * time
-        columns = {"tank": 0.4 * np.sin(angle), "out": swing / 2 * np.sin(angle), "rf": 0.6 * np.sin(2 * angle),
-                   "tankp": VDD + (high_p - VDD) * np.sin(angle), "tankn": VDD - (high_n - VDD) * np.sin(angle)}
+        source = 0.6325 / 2 * np.sin(2 * angle)
+        pin = np.abs(2 * impedance / (impedance + measure.SOURCE_OHM)) * 0.6325 / 2 * np.sin(2 * angle + np.angle(impedance / (impedance + measure.SOURCE_OHM)))
+        columns = {"tank": 0.4 * np.sin(angle), "out": swing / 2 * np.sin(angle), "rf": 2 * source,
+                   "tankp": VDD + (high_p - VDD) * np.sin(angle), "tankn": VDD - (high_n - VDD) * np.sin(angle),
+                   "sp": source, "rfp": pin / 2, "rfn": -pin / 2}
         write_waves(folder / f"band_{mode}_{round(ghz * 1000)}.txt", time, columns)
+    stress_log(folder, worst)
+
+
+SWINGS = [0.30, 0.31, 0.32, 0.33, 0.34, 0.20, 0.21, 0.22, 0.23, 0.24]
 
 
 @pytest.mark.parametrize("peaks, highest", [
-    ([(2.1, 2.0)] + [(2.0, 2.0)] * 5, 2.1),
-    ([(2.0, 2.0)] * 5 + [(2.0, 2.2)], 2.2),
+    ([(2.1, 2.0)] + [(2.0, 2.0)] * 9, 2.1),
+    ([(2.0, 2.0)] * 9 + [(2.0, 2.2)], 2.2),
 ])
 def test_band_prints_each_swing_and_the_highest_tank_peak(tmp_path, capsys, peaks, highest):
-    swings = [0.30, 0.31, 0.32, 0.20, 0.21, 0.22]
-    band_folder(tmp_path, swings, peaks)
+    band_folder(tmp_path, SWINGS, peaks)
     measure.band(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["vpp_mv"] == pytest.approx([swing * 1e3 for swing in swings], rel=1e-3)
+    assert found["vpp_mv"] == pytest.approx([swing * 1e3 for swing in SWINGS], rel=1e-3)
     assert found["tank_peak_v"] == [pytest.approx(highest, abs=1e-4)]
 
 
-def test_band_rejects_a_run_at_the_wrong_frequency(tmp_path):
-    band_folder(tmp_path, [0.3] * 6, [(2.0, 2.0)] * 6)
+def test_band_runs_each_mode_at_its_specified_edges():
+    assert min(measure.BAND_GHZ["wide"]) <= 4.6 and max(measure.BAND_GHZ["wide"]) >= 5.0
+    assert min(measure.BAND_GHZ["lp"]) <= 4.78 and max(measure.BAND_GHZ["lp"]) >= 4.98
+    text = (ROOT / "benches" / "band.sp").read_text()
+    for mode, ghz in BAND_RUNS:
+        assert f"{mode[0]}{round(ghz * 1000)}" in text
+
+
+def test_band_leaves_out_the_swing_of_an_unlocked_run(tmp_path, capsys):
+    print("the wide-mode run at 4.6 GHz divides by four")
+    band_folder(tmp_path, SWINGS, [(2.0, 2.0)] * 10)
     time = grid(60e-9)
-    write_waves(tmp_path / "band_lp_4880.txt", time, {name: np.sin(2 * np.pi * 2.45e9 * time) for name in ("tank", "out", "tankp", "tankn")}
+    angle = np.pi * 4.6e9 * time
+    write_waves(tmp_path / "band_wide_4600.txt", time, {"tank": 0.4 * np.sin(angle / 2), "out": 0.15 * np.sin(angle / 2),
+                "rf": 0.6 * np.sin(2 * angle), "tankp": VDD + 0.2 * np.sin(angle), "tankn": VDD - 0.2 * np.sin(angle),
+                "sp": 0.3 * np.sin(2 * angle), "rfp": 0.2 * np.sin(2 * angle), "rfn": -0.2 * np.sin(2 * angle)})
+    measure.band(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert math.isnan(found["vpp_mv"][0])
+    assert found["vpp_mv"][1:] == pytest.approx([swing * 1e3 for swing in SWINGS[1:]], rel=1e-3)
+
+
+@pytest.mark.parametrize("impedance", [complex(28, 120), complex(60, -20), complex(50, 0.5)])
+def test_input_impedance_and_return_loss(tmp_path, capsys, impedance):
+    print(f"input of {impedance} ohm")
+    band_folder(tmp_path, SWINGS, [(2.0, 2.0)] * 10, impedance)
+    measure.band(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert len(found["zin_re_ohm"]) == 4
+    assert found["zin_re_ohm"] == pytest.approx([impedance.real] * 4, abs=0.25)
+    assert found["zin_im_ohm"] == pytest.approx([impedance.imag] * 4, abs=0.25)
+    reflection = abs((impedance - 50) / (impedance + 50))
+    assert found["return_loss_db"] == pytest.approx([-20 * math.log10(reflection)] * 4, rel=0.01)
+
+
+def test_return_loss_of_known_loads():
+    assert measure.return_loss_db(complex(150, 0)) == pytest.approx(6.0206, abs=1e-3)
+    assert measure.return_loss_db(complex(28, 120)) == pytest.approx(1.3870, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst", [(0, 1.7), (9, 1.9), (4, 2.05)])
+def test_band_prints_the_worst_device_stress(tmp_path, capsys, worst):
+    print(f"stress of {worst[1]} V in band run {worst[0]}, 1 V elsewhere")
+    band_folder(tmp_path, SWINGS, [(2.0, 2.0)] * 10, worst=worst)
+    measure.band(tmp_path)
+    captured = capsys.readouterr()
+    assert figures(captured.out)["stress_v"] == [pytest.approx(worst[1])]
+    mode, ghz = BAND_RUNS[worst[0]]
+    assert f"xcore.xm7 gs, {mode} {round(ghz * 1000)} MHz" in captured.err
+
+
+def test_stress_worst_does_not_depend_on_order(tmp_path):
+    for first, second in ((1.2, 1.9), (1.9, 1.2)):
+        lines = [f"stress run wide 4600"] + [f"stress xcore.xm{n} gs 1.0" for n in range(STRESS_PROBES)]
+        lines[1] = f"stress xcore.xm0 gs {first}"
+        lines += [f"stress run lp 4780"] + [f"stress xcore.xm{n} ds 1.0" for n in range(STRESS_PROBES)]
+        lines[-1] = f"stress xcore.xm{STRESS_PROBES - 1} ds {second}"
+        (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        volts, device, pair, run = measure.device_stress(tmp_path)
+        assert volts == 1.9
+        assert (device, pair, run) == (("xcore.xm0", "gs", "wide 4600 MHz") if first > second else
+                                       (f"xcore.xm{STRESS_PROBES - 1}", "ds", "lp 4780 MHz"))
+
+
+@pytest.mark.parametrize("damage", ["missing", "none", "garbled", "short", "nan"])
+def test_damaged_stress_log_fails(tmp_path, damage):
+    print(f"run.log {damage}")
+    stress_log(tmp_path)
+    path = tmp_path / "run.log"
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "none":
+        path.write_text("\n".join(line for line in lines if not line.startswith("stress")) + "\n")
+    elif damage == "garbled":
+        lines[5] = "stress xcore.xm3 gs 1.0e+0.3"
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "short":
+        path.write_text("\n".join(lines[:-1]) + "\n")
+    else:
+        lines[5] = "stress xcore.xm3 gs nan"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(tmp_path)
+
+
+def test_band_rejects_a_run_at_the_wrong_frequency(tmp_path):
+    band_folder(tmp_path, SWINGS, [(2.0, 2.0)] * 10)
+    time = grid(60e-9)
+    write_waves(tmp_path / "band_lp_4880.txt", time, {name: np.sin(2 * np.pi * 2.45e9 * time) for name in ("tank", "out", "tankp", "tankn", "sp", "rfp", "rfn")}
                 | {"rf": np.sin(2 * np.pi * 4.9e9 * time)})
     with pytest.raises(measure.MeasureError, match="not 4.88 GHz"):
         measure.band(tmp_path)
