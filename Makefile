@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env tables sim test pytest pending cputime crossings mismatch clean
+.PHONY: all env layout pictures tables sim test pytest pending cputime crossings mismatch clean
 
 all: test
 
@@ -20,17 +20,26 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# GDS of div2_core and div2_bias
+layout: env
+	$(PYTHON) layout/draw.py build/layout
+
+# the layout pictures in doc/
+pictures: layout
+	$(PYTHON) layout/picture.py build/layout/div2_core.gds doc/div2_core_layout.png
+	$(PYTHON) layout/picture.py build/layout/div2_bias.gds doc/div2_bias_layout.png
+
 # gm/ID and inverter delay tables on the kit
 tables: env
 	$(PYTHON) sizing/tables.py --out build/tables --png doc/tables.png
 
 # the divider at typical: figures and the enable-to-lock waveform
-sim: env
+sim: layout
 	$(SIGNOFF) sim signoff/div2.toml divide --corner tt
 	$(PYTHON) benches/plot_divide.py build/signoff/div2.sim.divide/spec/divide/tt build/divide_tt.png
 
 # what CI runs
-test: pytest
+test: layout pytest
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \

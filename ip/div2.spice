@@ -14,25 +14,12 @@
 xcore tankp tankn srcp srcn gp gn tail vss div2_core
 xbias ibias en mode vg tail btail vdd vss div2_bias
 xcouple rfp_i rfn_i gp gn vg vss div2_couple
-xtank tankp tankn tune1 tune0 vdd vss div2_tank
+xtank tankp tankn tune1 tune0 vg vdd vss div2_tank
 xbuf tankp tankn outp outn btail vdd vss div2_buf
 
 * lumped coils, not drawn
 xcoil coilp coiln vdd div2_coil
 xxfmr rfp_x rfn_x vss srcp srcn div2_xfmr
-
-* wires of div2_core
-cw_tankp tankp vss 30f
-cw_tankn tankn vss 30f
-cw_srcp srcp vss 15f
-cw_srcn srcn vss 15f
-cw_gp gp vss 10f
-cw_gn gn vss 10f
-cw_tail tail vss 15f
-
-* wires of div2_bias
-cw_vg vg vss 15f
-cw_btail btail vss 20f
 
 * wires of div2_couple
 cw_rfp rfp_i vss 10f
@@ -41,6 +28,9 @@ cw_rfn rfn_i vss 10f
 * wires of div2_buf
 cw_outp outp vss 15f
 cw_outn outn vss 15f
+
+* vg routing from div2_bias to the tank's switch gates
+cw_vgtank vg vss 10f
 
 * routing to the coils and the input pins
 rw_coilp tankp coilp 0.5

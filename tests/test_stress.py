@@ -22,7 +22,7 @@ def test_committed_probes_match_the_schematic():
     ("xcore.xm3", ["xdut.tankp", "xdut.tankn", "xdut.srcp"]),
     ("xtank.xs0", ["xdut.xtank.s0p", "xdut.xtank.g0", "xdut.xtank.s0n"]),
     ("xbias.xi1p", ["xdut.xbias.enb", "en", "vddip"]),
-    ("xbias.xref", ["xdut.xbias.nref", "xdut.xbias.nref", None]),
+    ("xbias.xref", ["xdut.xbias.nrd", "xdut.xbias.nref", None]),
 ])
 def test_device_terminals_as_the_bench_names_them(name, terminals):
     found = dict(stress.devices())

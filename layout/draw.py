@@ -1,0 +1,809 @@
+#!/usr/bin/env python3
+# div2 layout
+
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+# sky130A layers (layer, datatype) from sky130A.map
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+GRID = 0.005
+
+# device rules (um)
+CONTACT = 0.17          # licon and mcon
+LICON_GATE = 0.055      # diffusion contact to gate
+DIFF_END = 0.04         # diffusion around a contact, across the finger
+DIFF_TIP = 0.06         # diffusion around a contact, along the finger
+POLY_END = 0.13         # poly past diffusion
+PAD_GAP = 0.19          # poly contact to diffusion
+PAD_X = 0.05            # poly around its contact
+PAD_Y = 0.08
+BAR_GAP = 0.15          # poly bar to diffusion
+BAR = 0.33
+BAR_CONTACT = 0.32      # bar contact centre left of the diffusion
+NPC_AROUND = 0.1
+IMPLANT = 0.125         # nsdm and psdm around diffusion and tap
+MCON_MET1 = 0.03        # met1 around mcon, and 0.06 in one direction
+STRIPE_METAL = 0.26     # met1 on a source or drain, wide enough for via1
+STRIP_METAL = 0.5       # met1 of a gate strip
+TAP_INSET = 0.12
+
+# cut size and space
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17),
+        "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+
+# cut from each metal to the next, enclosed by the metal below and above
+# Each enclosure is (all sides, one direction). Pads and arrays take the larger on every side.
+METALS = ["li", "met1", "met2", "met3", "met4"]
+VIAS = {
+    "li": ("mcon", (0.0, 0.0), (0.03, 0.06)),
+    "met1": ("via", (0.055, 0.085), (0.055, 0.085)),
+    "met2": ("via2", (0.04, 0.085), (0.065, 0.065)),
+    "met3": ("via3", (0.06, 0.09), (0.065, 0.065)),
+}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def label(cell, metal, text, x, y):
+    number, texttype = LABELS[metal]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def spread(low, high, size, space):
+    """Lower edges of as many cuts as fit between low and high, centred."""
+    pitch = size + space
+    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
+    start = (low + high) / 2 - ((count - 1) * pitch + size) / 2
+    return [snap(start + index * pitch) for index in range(count)]
+
+
+def cuts(cell, layer, x0, y0, x1, y1):
+    size, space = CUTS[layer]
+    for x in spread(x0, x1, size, space):
+        for y in spread(y0, y1, size, space):
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def vias(cell, bottom, top, x0, y0, x1, y1):
+    """The box on every metal from bottom to top, joined by arrays of cuts."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for metal in METALS[first:last + 1]:
+        rect(cell, metal, x0, y0, x1, y1)
+    for metal in METALS[first:last]:
+        cut, below, above = VIAS[metal]
+        margin = max(below + above)
+        cuts(cell, cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def pad_size(metal, lower, upper):
+    """Side of a square pad on metal around single cuts to the layers below and above."""
+    side = MIN_WIDTH[metal]
+    if lower:
+        cut, _, enclosure = VIAS[lower]
+        side = max(side, CUTS[cut][0] + 2 * max(enclosure))
+    if upper:
+        cut, enclosure, _ = VIAS[metal]
+        side = max(side, CUTS[cut][0] + 2 * max(enclosure))
+    return max(side, math.sqrt(MIN_AREA[metal]))
+
+
+def stack(cell, x, y, bottom, top):
+    """Single cuts and square pads from metal bottom up to metal top, centred on x, y."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for index in range(first, last + 1):
+        metal = METALS[index]
+        lower = METALS[index - 1] if index > first else None
+        upper = METALS[index + 1] if index < last else None
+        half = snap(pad_size(metal, lower, upper) / 2 + GRID / 2)
+        rect(cell, metal, x - half, y - half, x + half, y + half)
+        if upper:
+            size = CUTS[VIAS[metal][0]][0]
+            rect(cell, VIAS[metal][0], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(cell, layer, points, width):
+    """A Manhattan wire through points, each segment extended by half its width."""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, layer, min(xa, xb) - half, min(ya, yb) - half,
+             max(xa, xb) + half, max(ya, yb) + half)
+
+
+class Mos:
+    """Places in a row of fingers whose diffusion starts at x, y."""
+
+    def __init__(self, x, y, width, length, fingers):
+        self.x, self.y, self.width, self.length, self.fingers = x, y, width, length, fingers
+        end = LICON_GATE + CONTACT + DIFF_END
+        pitch = length + 2 * LICON_GATE + CONTACT
+        self.span = 2 * end + fingers * length + (fingers - 1) * (pitch - length)
+        self.right = x + self.span
+        self.top = y + width
+        self.gates = [x + end + index * pitch + length / 2 for index in range(fingers)]
+        self.stripes = [x + DIFF_END + CONTACT / 2]
+        self.stripes += [gate + length / 2 + LICON_GATE + CONTACT / 2 for gate in self.gates]
+        self.contact = None
+
+    def strip(self, side):
+        """met1 gate strip on one side, as (y0, y1)."""
+        if side == "top":
+            low = self.top + PAD_GAP - MCON_MET1
+            return low, low + STRIP_METAL
+        high = self.y - PAD_GAP + MCON_MET1
+        return high - STRIP_METAL, high
+
+
+def gate_contact(cell, x, y):
+    """Poly contact with li, mcon and a met1 pad, centred on x, y."""
+    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, "li", x - 0.17, y - 0.085, x + 0.17, y + 0.085)
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def mosfet(cell, x, y, width, length, gates, kind="n", bar=False, spans=None, implant=True,
+           metal=True, gate_metal=None):
+    """A MOSFET of one finger for each entry of gates, the side ("top" or "bottom") of its
+    poly contact. The contacts on each side are joined on li, and with gate_metal (which
+    follows metal) on a met1 strip. With bar, a poly bar on the first entry's side joins
+    the fingers instead and is contacted left of the diffusion, at Mos.contact.
+    With metal the sources and drains get met1, and spans maps a stripe index to the
+    (y0, y1) of its met1 where that is not the diffusion's height."""
+    spans = spans or {}
+    gate_metal = metal if gate_metal is None else gate_metal
+    mos = Mos(x, y, width, length, len(gates))
+    rect(cell, "diff", x, y, mos.right, mos.top)
+    if implant:
+        rect(cell, "nsdm" if kind == "n" else "psdm",
+             x - IMPLANT, y - IMPLANT, mos.right + IMPLANT, mos.top + IMPLANT)
+
+    if bar:
+        # join the fingers with a poly bar
+        if gates[0] == "bottom":
+            low, high = y - BAR_GAP - BAR, y - BAR_GAP
+            finger_low, finger_high = low, mos.top + POLY_END
+        else:
+            low, high = mos.top + BAR_GAP, mos.top + BAR_GAP + BAR
+            finger_low, finger_high = y - POLY_END, high
+        for centre in mos.gates:
+            rect(cell, "poly", centre - length / 2, finger_low, centre + length / 2, finger_high)
+        mos.contact = (x - BAR_CONTACT, (low + high) / 2)
+        rect(cell, "poly", mos.contact[0] - 0.165, low, mos.gates[-1] + length / 2, high)
+        gate_contact(cell, *mos.contact)
+    else:
+        # contact each finger on its own side
+        pad_y = {"top": (mos.top + PAD_GAP - PAD_Y, mos.top + PAD_GAP + CONTACT + PAD_Y),
+                 "bottom": (y - PAD_GAP - CONTACT - PAD_Y, y - PAD_GAP + PAD_Y)}
+        for index, side in enumerate(gates):
+            centre = mos.gates[index]
+            low = pad_y["bottom"][0] if side == "bottom" else y - POLY_END
+            high = pad_y["top"][1] if side == "top" else mos.top + POLY_END
+            rect(cell, "poly", centre - length / 2, low, centre + length / 2, high)
+            half = CONTACT / 2 + PAD_X
+            rect(cell, "poly", centre - half, pad_y[side][0], centre + half, pad_y[side][1])
+            if index + 1 < len(gates) and gates[index + 1] == side:
+                rect(cell, "poly", centre, pad_y[side][0], mos.gates[index + 1], pad_y[side][1])
+
+        # join the gates on each side
+        for side in ("top", "bottom"):
+            contacted = [mos.gates[i] for i, s in enumerate(gates) if s == side]
+            if not contacted:
+                continue
+            low, high = pad_y[side][0] + PAD_Y, pad_y[side][1] - PAD_Y
+            first, last = contacted[0], contacted[-1]
+            rect(cell, "npc", first - CONTACT / 2 - NPC_AROUND, low - NPC_AROUND,
+                 last + CONTACT / 2 + NPC_AROUND, high + NPC_AROUND)
+            rect(cell, "li", first - CONTACT / 2 - PAD_Y, low, last + CONTACT / 2 + PAD_Y, high)
+            for centre in contacted:
+                rect(cell, "licon", centre - CONTACT / 2, low, centre + CONTACT / 2, high)
+            if gate_metal:
+                strip_low, strip_high = mos.strip(side)
+                end = CONTACT / 2 + 2 * MCON_MET1
+                rect(cell, "met1", first - end, strip_low, last + end, strip_high)
+                for centre in contacted:
+                    rect(cell, "mcon", centre - CONTACT / 2, low, centre + CONTACT / 2, high)
+
+    # contact the sources and drains
+    for index, centre in enumerate(mos.stripes):
+        left, right = centre - CONTACT / 2, centre + CONTACT / 2
+        cuts(cell, "licon", left, y + DIFF_TIP, right, mos.top - DIFF_TIP)
+        rect(cell, "li", left, y + DIFF_TIP - PAD_Y, right, mos.top - DIFF_TIP + PAD_Y)
+        if not metal:
+            continue
+        low, high = spans.get(index, (y, mos.top))
+        cuts(cell, "mcon", left, max(low, y) + DIFF_TIP, right, min(high, mos.top) - DIFF_TIP)
+        rect(cell, "met1", centre - STRIPE_METAL / 2, low, centre + STRIPE_METAL / 2, high)
+    return mos
+
+
+def tap(cell, x0, y0, x1, y1, kind="p", metal=True, contacts=None):
+    """A substrate (kind "p") or well ("n") tap with li over it, and met1 with metal;
+    contacts limits the contacted stretch along it."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm",
+         x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    rect(cell, "li", x0, y0, x1, y1)
+    layers = ["licon"]
+    if metal:
+        rect(cell, "met1", x0, y0, x1, y1)
+        layers.append("mcon")
+    for layer in layers:
+        if x1 - x0 >= y1 - y0:
+            low, high = contacts or (x0 + TAP_INSET, x1 - TAP_INSET)
+            middle = (y0 + y1) / 2
+            cuts(cell, layer, low, middle - CONTACT / 2, high, middle + CONTACT / 2)
+        else:
+            low, high = contacts or (y0 + TAP_INSET, y1 - TAP_INSET)
+            middle = (x0 + x1) / 2
+            cuts(cell, layer, middle - CONTACT / 2, low, middle + CONTACT / 2, high)
+
+
+def ring(cell, x0, y0, x1, y1, width, kind="p", metal="lrbt"):
+    """A tap ring whose inner edge is x0, y0, x1, y1, with met1 on the sides named in
+    metal (left, right, bottom, top). Returns its outer edge."""
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    along = (y0 + 0.3, y1 - 0.3)
+    tap(cell, outer[0], outer[1], outer[2], y0, kind, "b" in metal)
+    tap(cell, outer[0], y1, outer[2], outer[3], kind, "t" in metal)
+    tap(cell, outer[0], outer[1], x0, outer[3], kind, "l" in metal, contacts=along)
+    tap(cell, x1, outer[1], outer[2], outer[3], kind, "r" in metal, contacts=along)
+    return outer
+
+
+def poly_resistor(cell, x, y, length, horizontal=False):
+    """sky130_fd_pr__res_high_po_0p35 whose body starts at x, y and runs up, or right.
+    Returns the centres of its two met1 heads, each 2 um long, lower or left one first."""
+
+    def part(layer, along0, across0, along1, across1):
+        if horizontal:
+            rect(cell, layer, x + along0, y + across0, x + along1, y + across1)
+        else:
+            rect(cell, layer, x + across0, y + along0, x + across1, y + along1)
+
+    part("polyres", 0, -0.175, length, 0.175)
+    part("poly", -2.08, -0.175, length + 2.08, 0.175)
+    part("rpm", -2.28, -0.635, length + 2.28, 0.635)
+    part("psdm", -2.19, -0.285, length + 2.19, 0.285)
+    part("npc", -2.175, -0.27, length + 2.175, 0.27)
+    for sign, edge in ((-1, 0), (1, length)):
+        part("licon", edge, -0.095, edge + sign * 2.0, 0.095)
+        part("li", edge - sign * 0.08, -0.175, edge + sign * 2.08, 0.175)
+        for index in range(6):
+            near = edge + sign * (0.015 + 0.36 * index)
+            part("mcon", near, -0.085, near + sign * 0.17, 0.085)
+        part("met1", edge - sign * 0.055, -0.125, edge + sign * 2.05, 0.125)
+    if horizontal:
+        return (x - 1.05, y), (x + length + 1.05, y)
+    return (x, y - 1.05), (x, y + length + 1.05)
+
+
+def mim_cap(cell, x, y, width, length):
+    """sky130_fd_pr__cap_mim_m3_1 with its capm at x, y and the top plate on met4.
+    The bottom plate's met3 reaches 1.66 um right of the capm, where a via3 column
+    brings it up to a met4 strip. Returns (top met4 box, bottom met4 strip box)."""
+    right, upper = x + width, y + length
+    rect(cell, "capm", x, y, right, upper)
+    rect(cell, "met3", x - 0.2, y - 0.2, right + 1.66, upper + 0.2)
+    cuts(cell, "via3", x + 0.4, y + 0.4, right - 0.4, upper - 0.4)
+    top_plate = (x + 0.195, y + 0.195, right - 0.195, upper - 0.195)
+    rect(cell, "met4", *top_plate)
+    cuts(cell, "via3", right + 1.3, y, right + 1.5, upper)
+    bottom_strip = (right + 1.16, y - 0.14, right + 1.64, upper + 0.14)
+    rect(cell, "met4", *bottom_strip)
+    return top_plate, bottom_strip
+
+
+# div2_core sizes and spacings (um)
+# Widths that carry current are sized at 0.65 mA/um on met1 and met2 and
+# 1.5 mA/um on met3, for the 2.8 mA tail of wide mode.
+QUAD_LENGTH = 0.18
+CROSS_WIDTH = 7.0       # M3, M4: 16 fingers of 7 um
+DIODE_WIDTH = 6.0       # M5, M6: 16 fingers of 6 um
+INPUT_LENGTH = 0.15
+INPUT_WIDTH = 4.0       # M1, M2: 12 fingers of 4 um, room for three buses over the row
+QUAD_UNITS = "ADDADAAD"             # common centroid, equal second moments
+INPUT_UNITS = "ABBABAABABBA"        # common centroid
+DIFF_SPACE = 0.27
+ISLAND_GAP = 1.0        # between the two middle dummies, under the tank straps
+ROW_OFFSET = 4.965      # quad row centre to quad centre
+SOURCE_BUS = 1.5        # met2, 0.7 mA per island
+DRAIN_METAL = 2.0
+STRAP = 1.0             # met3, 1.4 mA
+STRAP_SPACE = 0.4
+TANK_STRAP_GAP = 0.5
+INPUT_GAP = 2.0         # quad to input pair and quad to ring, the same for tankp and tankn
+INPUT_BUS = 1.15        # met2, 0.7 mA from each end
+TAIL_RISER = 2.5        # met3, 2.8 mA
+CORE_RING = 0.41
+
+
+def fingers(units, first, second):
+    """Gate sides of a unit pattern, each unit being two fingers around a drain."""
+    return [first if unit == units[0] else second for unit in units for _ in (0, 1)]
+
+
+def dummy(cell, x, y, width, length, tie):
+    """A one-finger dummy with gate, source and drain joined on li, which runs
+    down to the substrate contact at y = tie."""
+    mos = mosfet(cell, x, y, width, length, ["bottom"], implant=False, metal=False)
+    rect(cell, "li", mos.stripes[0] - CONTACT / 2, tie, mos.stripes[1] + CONTACT / 2, y)
+    return mos
+
+
+def quad_island(cell, x, width, first, diode):
+    """Eight units of two quad devices sharing a source net on the even stripes.
+    Units of the first device take their gate from the strip on side first.
+    A drain goes to the strip on its own gate's side in the diode pair and to
+    the other strip in the cross pair."""
+    y = -width / 2
+    row = Mos(x, y, width, QUAD_LENGTH, 16)
+    gates = fingers(QUAD_UNITS, first, "bottom" if first == "top" else "top")
+
+    # Give drains met1 only over the DRAIN_METAL nearest their strip and sources
+    # only under the bus, and let li carry the rest (under 0.4 mA/um on average
+    # in wide mode). Full-height met1 put some 20 fF more on each tank net.
+    spans = {}
+    for unit_index in range(len(QUAD_UNITS)):
+        gate_side = gates[2 * unit_index]
+        if (gate_side == "top") == diode:
+            spans[2 * unit_index + 1] = (row.top - DRAIN_METAL, row.strip("top")[1])
+        else:
+            spans[2 * unit_index + 1] = (row.strip("bottom")[0], y + DRAIN_METAL)
+    for index in range(0, row.fingers + 1, 2):
+        spans[index] = (-SOURCE_BUS / 2, SOURCE_BUS / 2)
+    mosfet(cell, x, y, width, QUAD_LENGTH, gates, spans=spans, implant=False)
+    rect(cell, "met2", row.x, -SOURCE_BUS / 2, row.right, SOURCE_BUS / 2)
+    return row
+
+
+def quad_row(library):
+    """The upper quad row: cross pair left, diode pair right, a dummy at each
+    island end. The lower row is this cell turned by 180 degrees, which puts
+    the cross pair right and swaps the roles of tankp and tankn."""
+    cell = library.new_cell("div2_core_quad")
+    single = Mos(0, 0, CROSS_WIDTH, QUAD_LENGTH, 1).span
+    island = Mos(0, 0, CROSS_WIDTH, QUAD_LENGTH, 16).span
+
+    # place M3/M4 and M5/M6, tankn on the top strips and tankp on the bottom ones
+    inner = ISLAND_GAP / 2 + single + DIFF_SPACE
+    cross = quad_island(cell, -inner - island, CROSS_WIDTH, "top", diode=False)
+    diode = quad_island(cell, inner, DIODE_WIDTH, "bottom", diode=True)
+
+    # put dummies at both ends of each island, tied to the bar between the rows
+    left = cross.x - DIFF_SPACE - single
+    right = diode.right + DIFF_SPACE + single
+    dummy(cell, left, cross.y, CROSS_WIDTH, QUAD_LENGTH, -ROW_OFFSET)
+    dummy(cell, cross.right + DIFF_SPACE, cross.y, CROSS_WIDTH, QUAD_LENGTH, -ROW_OFFSET)
+    dummy(cell, diode.x - DIFF_SPACE - single, diode.y, DIODE_WIDTH, QUAD_LENGTH, -ROW_OFFSET)
+    dummy(cell, diode.right + DIFF_SPACE, diode.y, DIODE_WIDTH, QUAD_LENGTH, -ROW_OFFSET)
+    rect(cell, "nsdm", left - IMPLANT, cross.y - IMPLANT, right + IMPLANT, cross.top + IMPLANT)
+
+    # run each gate strip over its whole island and join the islands across the middle
+    for side in ("top", "bottom"):
+        cross_low, cross_high = cross.strip(side)
+        diode_low, diode_high = diode.strip(side)
+        rect(cell, "met1", cross.x, cross_low, diode.x, cross_high)
+        rect(cell, "met1", cross.right + 0.3, diode_low, diode.right, diode_high)
+    return cell, cross, diode, left, right
+
+
+def div2_core(library):
+    cell = library.new_cell("div2_core")
+    row, cross, diode, row_left, row_right = quad_row(library)
+    cell.add(gdstk.Reference(row, (0, ROW_OFFSET)))
+    cell.add(gdstk.Reference(row, (0, -ROW_OFFSET), rotation=math.pi))
+    top_jog = (diode.strip("top")[0], cross.strip("top")[1])
+    bottom_jog = (cross.strip("bottom")[0], diode.strip("bottom")[1])
+    quad_top = ROW_OFFSET + top_jog[1]
+
+    # strap every quad source stripe to its island's bus
+    for offset, sign in ((ROW_OFFSET, 1), (-ROW_OFFSET, -1)):
+        for island in (cross, diode):
+            for index in range(0, island.fingers + 1, 2):
+                x = sign * island.stripes[index]
+                vias(cell, "met1", "met2", x - STRIPE_METAL / 2, offset - SOURCE_BUS / 2,
+                     x + STRIPE_METAL / 2, offset + SOURCE_BUS / 2)
+
+    # land each tank strap on its net's strip of both rows
+    tankn = (-TANK_STRAP_GAP / 2 - STRAP, -TANK_STRAP_GAP / 2)
+    tankp = (TANK_STRAP_GAP / 2, TANK_STRAP_GAP / 2 + STRAP)
+    for strap, jog in ((tankn, top_jog), (tankp, bottom_jog)):
+        rect(cell, "met3", strap[0], -quad_top, strap[1], quad_top)
+        for offset in (ROW_OFFSET, -ROW_OFFSET):
+            vias(cell, "met1", "met3", strap[0], offset + jog[0], strap[1], offset + jog[1])
+
+    # place the input pair under the quad
+    input_row = Mos(0, 0, INPUT_WIDTH, INPUT_LENGTH, 24)
+    input_top = -quad_top - INPUT_GAP - (input_row.strip("top")[1] - INPUT_WIDTH)
+    input_y = input_top - INPUT_WIDTH
+    pair = mosfet(cell, -input_row.span / 2, input_y, INPUT_WIDTH, INPUT_LENGTH,
+                  fingers(INPUT_UNITS, "top", "bottom"), implant=False)
+    ring_left = -max(-row_left, row_right) - 0.6 - 2 * STRAP - STRAP_SPACE - 1.0
+    ring_bottom = pair.strip("bottom")[0] - 1.2
+    ring_top = quad_top + INPUT_GAP
+    single = Mos(0, 0, INPUT_WIDTH, INPUT_LENGTH, 1).span
+    dummy(cell, pair.x - DIFF_SPACE - single, input_y, INPUT_WIDTH, INPUT_LENGTH, ring_bottom - 0.2)
+    dummy(cell, pair.right + DIFF_SPACE, input_y, INPUT_WIDTH, INPUT_LENGTH, ring_bottom - 0.2)
+    rect(cell, "nsdm", pair.x - DIFF_SPACE - single - IMPLANT, input_y - IMPLANT,
+         pair.right + DIFF_SPACE + single + IMPLANT, input_top + IMPLANT)
+
+    # strap the input pair to its buses: srcp on top, tail in the middle, srcn below
+    srcp_bus = (input_top - INPUT_BUS, input_top)
+    tail_bus = (input_y + INPUT_BUS + 0.3, input_top - INPUT_BUS - 0.3)
+    srcn_bus = (input_y, input_y + INPUT_BUS)
+    for index, centre in enumerate(pair.stripes):
+        if index % 2 == 0:
+            bus = tail_bus
+        else:
+            bus = srcp_bus if INPUT_UNITS[index // 2] == "A" else srcn_bus
+        vias(cell, "met1", "met2", centre - STRIPE_METAL / 2, bus[0],
+             centre + STRIPE_METAL / 2, bus[1])
+
+    # stack met3 on the tail bus, which carries up to 1.4 mA each side of the riser
+    vias(cell, "met2", "met3", pair.x, tail_bus[0], pair.right, tail_bus[1])
+    rect(cell, "met3", -TAIL_RISER / 2, ring_bottom + 0.3, TAIL_RISER / 2, tail_bus[1])
+
+    # run the source straps down the sides, mirror images with srcp and srcn swapped
+    inner_left = ring_left + 1.0 + STRAP + STRAP_SPACE
+    outer_left = ring_left + 1.0
+    outer = {"left": (outer_left, outer_left + STRAP), "right": (-outer_left - STRAP, -outer_left)}
+    inner = {"left": (inner_left, inner_left + STRAP), "right": (-inner_left - STRAP, -inner_left)}
+    straps = [
+        ("srcp", outer["left"], ROW_OFFSET, (outer_left, cross.x)),
+        ("srcn", outer["right"], ROW_OFFSET, (diode.right, -outer_left)),
+        ("srcn", inner["left"], -ROW_OFFSET, (inner_left, -diode.right)),
+        ("srcp", inner["right"], -ROW_OFFSET, (-cross.x, -inner_left)),
+    ]
+    for net, strap, offset, bus_span in straps:
+        rect(cell, "met3", strap[0], input_y, strap[1], offset + SOURCE_BUS / 2)
+        rect(cell, "met2", bus_span[0], offset - SOURCE_BUS / 2, bus_span[1],
+             offset + SOURCE_BUS / 2)
+        vias(cell, "met2", "met3", strap[0], offset - SOURCE_BUS / 2, strap[1],
+             offset + SOURCE_BUS / 2)
+        bus = srcp_bus if net == "srcp" else srcn_bus
+        vias(cell, "met2", "met3", strap[0], bus[0], strap[1], bus[1])
+    rect(cell, "met2", outer_left, srcp_bus[0], -inner_left, srcp_bus[1])
+    rect(cell, "met2", inner_left, srcn_bus[0], -outer_left, srcn_bus[1])
+
+    # bring the gate strips out to the sides
+    gp_strip = pair.strip("top")
+    gn_strip = pair.strip("bottom")
+    rect(cell, "met1", ring_left + 0.6, gp_strip[0], pair.right, gp_strip[1])
+    rect(cell, "met1", pair.x, gn_strip[0], -ring_left - 0.6, gn_strip[1])
+
+    # ring the block and tie the quad dummies through the bar between the rows
+    ring(cell, ring_left, ring_bottom, -ring_left, ring_top, CORE_RING)
+    tap(cell, ring_left, -CORE_RING / 2, -ring_left, CORE_RING / 2)
+
+    # label the ports
+    label(cell, "met3", "tankp", sum(tankp) / 2, quad_top - 0.5)
+    label(cell, "met3", "tankn", sum(tankn) / 2, quad_top - 0.5)
+    label(cell, "met3", "srcp", sum(outer["left"]) / 2, ROW_OFFSET)
+    label(cell, "met3", "srcn", sum(outer["right"]) / 2, ROW_OFFSET)
+    label(cell, "met1", "gp", ring_left + 0.9, sum(gp_strip) / 2)
+    label(cell, "met1", "gn", -ring_left - 0.9, sum(gn_strip) / 2)
+    label(cell, "met3", "tail", 0, ring_bottom + 0.8)
+    label(cell, "met1", "vss", ring_left - CORE_RING / 2, 0)
+    return cell
+
+
+# div2_bias tracks (um)
+TRACK = 0.32
+CHANNEL_PITCH = 0.62
+MIRROR_METAL = 0.2      # mirror stripe met1 inside the diffusion
+
+
+def mirror_sequence():
+    """Finger roles of the mirror row, left to right, and the net of each drain stripe.
+
+    Fingers sit in pairs around a drain stripe, and pairs share source stripes. The
+    pairs are placed at -17 to 17 about the centre: the reference pair at 0, the odd
+    low-power pair at 1, the spare dummy pair at -1, and the rest mirrored, so that
+    every leg but the low-power one (off by 1/13 of a pair) shares the row's centroid.
+    """
+    roles = {0: ("dummy", "ref"), 1: ("low", "low"), -1: ("dummy", "dummy")}
+    for position in range(2, 18):
+        if position % 2 == 0:
+            leg = "wide"
+        elif position in (7, 13):
+            leg = "buffer"
+        else:
+            leg = "low"
+        roles[position] = roles[-position] = (leg, leg)
+    sequence = ["dummy"]
+    drains = []
+    for position in range(-17, 18):
+        sequence += list(roles[position])
+        drains.append({"low": "tail", "wide": "tw", "buffer": "btail", "ref": "nrd",
+                       "dummy": "vss"}[roles[position][1]])
+    sequence.append("dummy")
+    return sequence, drains
+
+
+def strap(cell, mos, indices, y, width=0.3):
+    """Join the met1 of the given stripes to a met1 bar centred at y."""
+    xs = [mos.stripes[index] for index in indices]
+    for xm in xs:
+        wire(cell, "met1", [(xm, (mos.y + mos.top) / 2), (xm, y)], 0.26)
+    wire(cell, "met1", [(xs[0], y), (xs[-1], y)], width)
+
+
+def div2_bias(library):
+    cell = library.new_cell("div2_bias")
+    roles, drains = mirror_sequence()
+
+    # mirror row, dummies contacted on top and the rest below
+    sides = ["top" if role == "dummy" else "bottom" for role in roles]
+    metal = {index: (MIRROR_METAL, 2.0 - MIRROR_METAL) for index in range(len(roles) + 1)}
+    row = mosfet(cell, 0, 0, 2.0, 0.3, sides, spans=metal, gate_metal=False)
+    stripe_nets = ["vss"] * (len(roles) + 1)
+    for pair, net in enumerate(drains):
+        stripe_nets[2 + 2 * pair] = net
+
+    # reference line on the bottom gate contacts
+    active = [centre for centre, role in zip(row.gates, roles) if role != "dummy"]
+    for centre in active:
+        rect(cell, "mcon", centre - 0.085, -0.36, centre + 0.085, -0.19)
+    rect(cell, "met1", active[0] - 0.145, -0.39, active[-1] + 0.145, -0.16)
+    nref_y = -0.275
+
+    # dummy gates to vss, each group through the vss stripes beside it
+    groups = []
+    for index, role in enumerate(roles):
+        if role == "dummy":
+            if groups and groups[-1][-1] == index - 1:
+                groups[-1].append(index)
+            else:
+                groups.append([index])
+    li_low, li_high = row.top + PAD_GAP, row.top + PAD_GAP + CONTACT
+    for group in groups:
+        left, right = row.gates[group[0]], row.gates[group[-1]]
+        joined = [index for index in range(group[0], group[-1] + 2)
+                  if stripe_nets[index] == "vss"
+                  and (index > group[0] or index == 0) and (index <= group[-1] or index == len(roles))]
+        x0 = min([left - 0.085] + [row.stripes[index] - 0.085 for index in joined])
+        x1 = max([right + 0.085] + [row.stripes[index] + 0.085 for index in joined])
+        rect(cell, "li", x0, li_low, x1, li_high)
+        for index in joined:
+            xs = row.stripes[index]
+            rect(cell, "li", xs - 0.085, row.top - 0.1, xs + 0.085, li_high)
+
+    # substrate ring, open on top for the stripes' met1
+    ring_box = ring(cell, -0.45, -0.75, row.right + 0.45, 2.85, 0.34, metal="lrb")
+
+    # row tracks
+    tracks = {"vss": (3.9, 0.8), "btail": (4.8, 0.4), "tail": (5.7, 0.8), "tw": (6.8, 0.8)}
+    track_left, block_right = -1.0, 45.0
+    for net, (yc, width) in tracks.items():
+        rect(cell, "met2", track_left, yc - width / 2, block_right, yc + width / 2)
+    for xs, net in zip(row.stripes, stripe_nets):
+        if net == "nrd":
+            continue
+        yc = tracks[net][0]
+        wire(cell, "met1", [(xs, MIRROR_METAL + 0.13), (xs, yc + 0.03)], 0.26)
+        stack(cell, xs, yc, "met1", "met2")
+    ring_left = (ring_box[0] + (-0.45)) / 2
+    wire(cell, "met1", [(ring_left, 2.85), (ring_left, tracks["vss"][0])], 0.29)
+    stack(cell, ring_left, tracks["vss"][0], "met1", "met2")
+
+    # reference drain resistor below the row
+    x_nrd = row.stripes[stripe_nets.index("nrd")]
+    x_body = x_nrd - 1.05 - 7.5
+    head_nref, head_nrd = poly_resistor(cell, x_body, -2.65, 7.5, horizontal=True)
+    stack(cell, x_nrd, 1.0, "met1", "met2")
+    wire(cell, "met2", [(x_nrd, 1.0), head_nrd], 0.32)
+    stack(cell, *head_nrd, "met1", "met2")
+    stack(cell, head_nref[0], nref_y, "met1", "met2")
+    wire(cell, "met2", [(head_nref[0], nref_y), head_nref], 0.32)
+    stack(cell, *head_nref, "met1", "met2")
+
+    # channel between the nmos and pmos rows of the logic and replica
+    y_ntop, channel0 = 11.2, 12.15
+    order = ["rb", "ibias", "nref", "enb", "en", "rt", "enp", "mode", "nx", "wideb",
+             "wide", "vg"]
+    channel = {net: channel0 + index * CHANNEL_PITCH for index, net in enumerate(order)}
+    y_pbot = channel[order[-1]] + TRACK / 2 + 0.83
+    spans = {net: [] for net in order}
+
+    def to_track(x, y, net, layer="met1"):
+        yc = channel[net]
+        spans[net].append(x)
+        if layer == "met1":
+            wire(cell, "met1", [(x, y), (x, yc + 0.03)], 0.26)
+            stack(cell, x, yc, "met1", "met2")
+        else:
+            stack(cell, x, y, "met1", "met3")
+            wire(cell, "met3", [(x, y), (x, yc)], 0.33)
+            stack(cell, x, yc, "met2", "met3")
+
+    # nmos row, drains on top at y_ntop and gate contacts above
+    vss_rail = 8.2
+    nmos = [
+        ("xswn", 4, 0.15, 2, ["nref", "ibias", "nref"], "enp"),
+        ("xoff", 1, 0.15, 1, ["vss", "nref"], "enb"),
+        ("xi1n", 0.5, 0.15, 1, ["vss", "enb"], "en"),
+        ("xi2n", 1, 0.15, 1, ["vss", "enp"], "enb"),
+        ("xnbn", 1, 0.15, 1, ["vss", "nx"], "en"),
+        ("xnan", 1, 0.15, 1, ["nx", "wideb"], "mode"),
+        ("xi3n", 2, 0.15, 1, ["vss", "wide"], "wideb"),
+        ("xm1r", 4, 0.15, 2, ["rt", "vg", "rt"], "vg"),
+        ("xrsw", 10, 0.15, 4, ["vss", "rb", "vss", "rb", "vss"], "enp"),
+    ]
+    x = 0.8
+    for _, w, l, nf, nets, gate_net in nmos:
+        mos = mosfet(cell, x, y_ntop - w / nf, w / nf, l, ["top"] * nf, bar=True)
+        to_track(*mos.contact, gate_net)
+        for xs, net in zip(mos.stripes, nets):
+            if net == "vss":
+                wire(cell, "met1", [(xs, mos.top), (xs, vss_rail)], 0.26)
+            else:
+                to_track(xs, mos.y + 0.13, net)
+        x = mos.right + 1.2
+    nmos_right = x - 1.2
+    tap(cell, 0.0, vss_rail - 0.17, nmos_right + 0.3, vss_rail + 0.17)
+
+    # pmos rows, drains at the bottom and gate contacts below
+    vdd_rail = y_pbot + 2.67
+    ibias_well = (-0.2, y_pbot - 0.18)
+    x = 0.3
+    switch = mosfet(cell, x, y_pbot, 2.0, 0.18, ["bottom"] * 8, kind="p", bar=True)
+    strap(cell, switch, [0, 2, 4, 6, 8], vdd_rail)
+    d_bar = y_pbot - 0.78
+    strap(cell, switch, [1, 3, 5, 7], d_bar)
+    tap(cell, switch.x, vdd_rail - 0.17, switch.right, vdd_rail + 0.17, "n")
+    rect(cell, "nwell", ibias_well[0], ibias_well[1], switch.right + 0.4, vdd_rail + 0.35)
+    to_track(*switch.contact, "enb", "met3")
+    to_track(switch.stripes[4], d_bar, "nref", "met3")
+    x_ibias = switch.right + 0.5
+    wire(cell, "met1", [(switch.stripes[-1], vdd_rail), (x_ibias, vdd_rail)], 0.29)
+    to_track(x_ibias, vdd_rail, "ibias", "met3")
+
+    pmos = [
+        ("xi1p", 1, 0.15, 1, ["vdd", "enb"], "en"),
+        ("xi2p", 2, 0.15, 1, ["vdd", "enp"], "enb"),
+        ("xnbp", 1, 0.15, 1, ["vdd", "wideb"], "en"),
+        ("xnap", 1, 0.15, 1, ["vdd", "wideb"], "mode"),
+        ("xi3p", 4, 0.15, 2, ["vdd", "wide", "vdd"], "wideb"),
+    ]
+    well_left = switch.right + 0.4 + 1.4
+    x = well_left + 0.8
+    for _, w, l, nf, nets, gate_net in pmos:
+        mos = mosfet(cell, x, y_pbot, w / nf, l, ["bottom"] * nf, kind="p", bar=True)
+        to_track(*mos.contact, gate_net, "met3")
+        for xs, net in zip(mos.stripes, nets):
+            if net == "vdd":
+                wire(cell, "met1", [(xs, mos.y), (xs, vdd_rail)], 0.26)
+            else:
+                wire(cell, "met1", [(xs, mos.top), (xs, mos.contact[1])], 0.26)
+                to_track(xs, mos.contact[1], net, "met3")
+        x = mos.right + 1.3
+    pmos_right = x - 1.3
+    tap(cell, well_left + 0.3, vdd_rail - 0.17, pmos_right, vdd_rail + 0.17, "n")
+    rect(cell, "nwell", well_left, y_pbot - 0.18, pmos_right + 0.4, vdd_rail + 0.35)
+
+    # wide switch above the row tracks: tw below, tail above
+    wide = mosfet(cell, 23.0, 9.0, 5.0, 0.15, ["bottom"] * 12, bar=True)
+    tw_bar = wide.y - 0.78
+    strap(cell, wide, range(0, 13, 2), tw_bar)
+    tail_bar = wide.top + 0.35
+    strap(cell, wide, range(1, 13, 2), tail_bar)
+    for xs in (wide.stripes[2], wide.stripes[10]):
+        stack(cell, xs, tw_bar, "met1", "met2")
+        wire(cell, "met2", [(xs, tw_bar), (xs, tracks["tw"][0])], 0.32)
+    x_tail = wide.right + 0.6
+    wire(cell, "met1", [(wide.stripes[-2], tail_bar), (x_tail, tail_bar)], 0.3)
+    stack(cell, x_tail, tail_bar, "met1", "met3")
+    wire(cell, "met3", [(x_tail, tail_bar), (x_tail, tracks["tail"][0])], 0.33)
+    stack(cell, x_tail, tracks["tail"][0], "met2", "met3")
+    to_track(*wide.contact, "wide", "met3")
+
+    # vg replica resistors and decoupling
+    x_ru, x_rr = 31.0, 33.2
+    head_vg, head_vdd = poly_resistor(cell, x_ru, 19.3, 2.8)
+    stack(cell, head_vg[0], channel["vg"], "met1", "met2")
+    spans["vg"].append(head_vg[0])
+    wire(cell, "met1", [(pmos_right, vdd_rail), (x_ru, vdd_rail)], 0.29)
+    head_rb, head_rt = poly_resistor(cell, x_rr, 13.0, 1.8)
+    for net in ("rb", "rt"):
+        stack(cell, x_rr, channel[net], "met1", "met2")
+        spans[net].append(x_rr)
+    top_plate, bottom_strip = mim_cap(cell, 36.5, 9.0, 5.0, 5.0)
+    x_vg = 38.0
+    wire(cell, "met4", [(x_vg, top_plate[3] - 0.3), (x_vg, channel["vg"])], 0.6)
+    stack(cell, x_vg, channel["vg"], "met2", "met4")
+    spans["vg"].append(block_right)
+    x_plate = 42.8
+    wire(cell, "met3", [(x_plate, 9.0), (x_plate, tracks["vss"][0])], 0.6)
+    stack(cell, x_plate, tracks["vss"][0], "met2", "met3")
+
+    # vss from the logic rail to the row's vss track
+    for xv in (1.0, nmos_right + 0.1):
+        stack(cell, xv, vss_rail, "met1", "met3")
+        wire(cell, "met3", [(xv, vss_rail), (xv, tracks["vss"][0])], 0.33)
+        stack(cell, xv, tracks["vss"][0], "met2", "met3")
+
+    # reference line from the row to the channel
+    x_line = -2.0
+    stack(cell, active[0], nref_y, "met1", "met2")
+    wire(cell, "met2", [(active[0], nref_y), (x_line, nref_y)], 0.32)
+    stack(cell, x_line, nref_y, "met2", "met3")
+    wire(cell, "met3", [(x_line, nref_y), (x_line, channel["nref"])], 0.33)
+    stack(cell, x_line, channel["nref"], "met2", "met3")
+    spans["nref"].append(x_line)
+
+    # ports on the left
+    port_left = -3.0
+    for net in ("ibias", "en", "mode"):
+        spans[net].append(port_left)
+
+    # channel tracks
+    for net, xs in spans.items():
+        yc = channel[net]
+        rect(cell, "met2", min(xs) - 0.16, yc - TRACK / 2, max(xs) + 0.16, yc + TRACK / 2)
+
+    # label the ports
+    for net in ("ibias", "en", "mode"):
+        label(cell, "met2", net, port_left, channel[net])
+    label(cell, "met2", "vg", block_right, channel["vg"])
+    for net in ("tail", "btail", "vss"):
+        label(cell, "met2", net, block_right - 0.1, tracks[net][0])
+    label(cell, "met1", "vdd", well_left + 0.5, vdd_rail)
+    return cell
+
+
+BLOCKS = {"div2_core": div2_core, "div2_bias": div2_bias}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the div2 blocks.")
+    parser.add_argument("out", nargs="?", default="build/layout", help="output folder")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, draw in BLOCKS.items():
+        library = gdstk.Library()
+        draw(library)
+        path = out / f"{name}.gds"
+        library.write_gds(path)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,185 @@
+# div2 layout
+
+Two blocks of div2 are drawn in sky130A: the core (div2_core) and its bias (div2_bias). One script, `layout/draw.py`, draws both with gdstk and writes build/layout/div2_core.gds and build/layout/div2_bias.gds. Each block is signed off on its own against its schematic in ip/, by `signoff/div2_core.toml` and `signoff/div2_bias.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and the block's own row).
+
+| block | size | area | devices matched by LVS |
+|---|---|---:|---:|
+| div2_core | 29.2 um by 29.8 um | 872 um² | 16 |
+| div2_bias | 48.3 um by 27.7 um | 1337 um² | 28 |
+
+The sizes are the bounding boxes of the GDS files, and the areas and device counts are from `signoff run` on each configuration.
+
+## Devices
+
+Both blocks use the same device functions in `layout/draw.py`. A MOSFET is a row of fingers in one diffusion, with 0.28 um source and drain stripes between the gates. Each stripe carries licon and li over the whole finger, and met1 where the block asks for it. The gates are contacted in one of two ways:
+
+- Each finger has its own poly contact, above or below the diffusion. The contacts on each side are joined on li and, where the block asks for it, on a 0.5 um met1 strip. The matched rows of both blocks are drawn this way.
+- A poly bar on one side joins all fingers and is contacted once, left of the diffusion. The switches, the logic and the replica copy of div2_bias are drawn this way.
+
+Substrate and well taps carry li and met1 over their whole width. A ring is four such taps, and a side can leave out its met1 where wires have to cross it.
+
+## div2_core
+
+![div2_core layout](div2_core_layout.png)
+
+*The drawn layout of div2_core from layout/draw.py, with the implant layers hidden. Made by `make pictures`.*
+
+### Floorplan
+
+The quad sits in two rows of two islands each. The upper row holds the cross pair (M3, M4, 7 um fingers) on the left and the diode pair (M5, M6, 6 um fingers) on the right. The lower row is the same cell (div2_core_quad) turned by 180 degrees, so each pair has one island in each row on opposite corners. Every island has a one-finger dummy at each end, tied to vss through the tap bar between the two rows.
+
+Each quad row has a gate strip above and below it. tankn takes the top strip of each row and tankp the bottom one, and a drain joins the strip of its own net. Because the lower row is turned, the two tank nets see the same shapes. Two met3 straps in the middle of the quad run its full height, and each joins its tank net's strips in both rows.
+
+The input pair (M1, M2, 4 um fingers) sits below the quad in one interdigitated row with a dummy at each end. srcp, tail and srcn run over it in met2, with met3 on the tail. Four met3 straps bring srcp and srcn down the sides from the quad's source buses. They are mirror images of each other with srcp and srcn swapped, so both source nets have the same length of wire in each layer. The tail leaves through a 2.5 um met3 riser at the bottom.
+
+Widths that carry current are sized for the 2.8 mA tail of wide mode at 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3. On the quad's sources and drains, met1 covers only the part next to the bus or strip and li carries the rest, which keeps the coupling between the tank and source stripes low.
+
+### Matching
+
+| devices | unit | pattern | property |
+|---|---|---|---|
+| M3/M4 and M5/M6 | two fingers around a drain | ADDADAAD in each island | common centroid, equal second moments |
+| M1/M2 | two fingers around a drain | ABBABAABABBA | common centroid |
+
+The turned lower row puts the four quad devices on one common centroid. tests/test_draw.py checks both patterns on the drawn gate positions.
+
+### Ports
+
+| port | layer | place |
+|---|---|---|
+| tankp, tankn | met3 | middle straps, top edge of the quad |
+| srcp, srcn | met3 | outer side straps, at the upper quad row |
+| gp | met1 | left end of the input pair's upper gate strip |
+| gn | met1 | right end of the input pair's lower gate strip |
+| tail | met3 | riser under the input pair |
+| vss | met1 | substrate ring and the bar between the quad rows |
+
+### Extracted wiring
+
+Magic's extraction in `signoff run signoff/div2_core.toml` (capacitance only) gives 121.1 fF of wiring in all. The table gives each net's total, every coupling to another net included, against the wire loads that ip/div2.spice estimates for this block.
+
+| net | extracted (fF) | estimate (fF) |
+|---|---:|---:|
+| srcp | 46.2 | 15 |
+| srcn | 44.5 | 15 |
+| tankp | 36.7 | 30 |
+| tankn | 36.6 | 30 |
+| vss | 36.1 | |
+| tail | 28.0 | 15 |
+| gp | 7.1 | 10 |
+| gn | 7.1 | 10 |
+
+Note that 8.4 fF of each tank net's total lies between tankp and tankn, and counts twice under differential drive. The tank nets agree within 0.3 %.
+
+### Tank capacitance row
+
+benches/core.sp biases the core in low-power mode (a tail of 1.3 mA from a kit mirror leg, gates at 1.05 V, tank nodes at vdd) and drives the tank nodes differentially in an AC run at 2.44 GHz. It prints the capacitance on each tank node (c_tank_ff), the difference between the two nodes (tank_skew_pct) and the tail current (tail_ma). The row core_tank_cap limits c_tank_ff to 440 fF, the schematic's largest value plus a wiring budget of 52 fF a side, whose reasons are given in signoff/div2_core.toml.
+
+| corner | schematic (fF) | extracted (fF) | tank_skew_pct, extracted | tail_ma, extracted |
+|---|---:|---:|---:|---:|
+| tt | 376.9 | 421.7 | 0.0012 | 1.29 |
+| slow | 388.3 | 432.9 | 0.0012 | 1.23 |
+| fast | 368.3 | 413.3 | 0.0012 | 1.33 |
+
+The extracted values are from `signoff run signoff/div2_core.toml`, and the schematic values from `signoff sim signoff/div2_core.toml core --corner CORNER --schematic`. Each tank node sees about 45 fF more on the extraction than on the schematic.
+
+## div2_bias
+
+![div2_bias layout](div2_bias_layout.png)
+
+*The drawn layout of div2_bias from layout/draw.py, with the implant layers hidden. Made by `make pictures`.*
+
+### Floorplan
+
+The mirror row lies along the bottom inside its own substrate ring. It holds every leg that copies the reference: the low-power tail leg (xtl), the wide tail leg (xtw), the buffer tail leg (xtb), the reference (xref) and their dummies, as 72 fingers of 2 um by 0.3 um in one diffusion. The ring has no met1 on its top side, because the stripes' met1 crosses it on the way up to four met2 row tracks (vss, btail, tail and tw). The reference's drain resistor xrd lies below the ring and is joined in met2 to the nrd stripe and to the nref line.
+
+Above the row tracks, the NMOS devices of the reference switch, the enable and mode logic and the vg replica (xm1r, xrsw) sit in one row on a vss tap rail, and the PMOS devices sit in a row above them. Between the two rows a channel of twelve met2 tracks at a 0.62 um pitch carries ibias, nref, vg, rt, rb and the logic nets. The reference switch xswp sits at the left of the pmos row in a well of its own, whose tap rail is ibias. The other pmos devices share a vdd well. The wide switch xws (12 fingers of 5 um) sits right of the logic, with its tw bar below it and its tail bar above it. The replica resistors xru and xrr and the 5 um by 5 um MIM xcvg fill the right side. The MIM's top plate reaches the vg track on met4 and its bottom plate reaches the vss track on met3.
+
+### Matching
+
+The mirror row is built of pairs of fingers around a drain stripe, and neighbouring pairs share their vss source stripes. The 35 pairs are placed at positions -17 to 17 about the row's centre, with a dummy finger at each end of the row.
+
+| position | fingers | drain stripe |
+|---|---|---|
+| 0 | xdr dummy and xref | nrd |
+| 1 | xtl | tail |
+| -1 | spare dummy pair | vss |
+| even, ±2 to ±16 | xtw | tw |
+| ±7, ±13 | xtb | btail |
+| other odd, ±3 to ±17 | xtl | tail |
+
+| leg | fingers | centroid from the row's centre |
+|---|---:|---:|
+| xtw | 32 | 0 |
+| xtb | 8 | 0 |
+| xtl | 26 | 2/13 of a finger |
+| xref | 1 | half a finger |
+
+Every active gate is contacted below the row, on one li and met1 line that is nref. The dummies are contacted above the row, and li ties their gates to the vss stripes beside them.
+
+### Ports
+
+| port | layer | place |
+|---|---|---|
+| ibias, en, mode | met2 | left ends of their channel tracks |
+| vg | met2 | right end of its channel track |
+| tail, btail, vss | met2 | right ends of the row tracks |
+| vdd | met1 | tap rail of the vdd well |
+
+### Extracted wiring
+
+Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gives 167.1 fF of wiring in all. The table gives each net's total as for the core. ip/div2.spice estimates wire loads only for vg and btail.
+
+| net | extracted (fF) | estimate (fF) |
+|---|---:|---:|
+| vss | 105.7 | |
+| tw | 46.1 | |
+| tail | 42.9 | |
+| nref | 35.3 | |
+| btail | 15.3 | 20 |
+| vg | 11.0 | 15 |
+| vdd | 10.5 | |
+| ibias | 9.8 | |
+| wide | 9.0 | |
+| enb | 8.3 | |
+| enp | 8.3 | |
+| en | 6.6 | |
+| wideb | 5.4 | |
+| rt | 5.2 | |
+| mode | 5.1 | |
+| rb | 4.8 | |
+| nx | 3.2 | |
+| nrd | 1.7 | |
+
+Note that the bias's 42.9 fF on tail come on top of the core's 28.0 fF, and the top level's estimate of 15 fF on tail covers the core only.
+
+### Tail start row
+
+benches/bias.sp feeds ibias from a kit PMOS mirror, loads tail with a copy of the core's input pair and btail with a copy of the buffer pair, and raises en at 5 ns in each mode. It prints the time after en at which the core's tail current last leaves 5 % of its final value (tail_start_ns), and the final currents. The row tail_start limits tail_start_ns to 10 ns in both modes.
+
+| corner | schematic, wide (ns) | schematic, low power (ns) | extracted, wide (ns) | extracted, low power (ns) | tail, wide (mA) | tail, low power (mA) | btail (mA) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 6.85 | 7.15 | 7.74 | 8.04 | 2.74 | 1.25 | 0.41 |
+| slow | 6.55 | 6.85 | 7.49 | 7.78 | 2.52 | 1.16 | 0.38 |
+| fast | 6.89 | 7.22 | 7.72 | 8.06 | 2.90 | 1.32 | 0.43 |
+
+The extracted values and the currents are from `signoff run signoff/div2_bias.toml`, and the schematic values from `signoff sim signoff/div2_bias.toml bias --corner CORNER --schematic`.
+
+## Commands
+
+You run every command from the project's root. `make layout` builds the Python environment if needed and draws both blocks.
+
+```
+make layout                          # build/layout/div2_core.gds and div2_bias.gds
+make pictures                        # doc/div2_core_layout.png and doc/div2_bias_layout.png
+signoff run signoff/div2_core.toml
+signoff run signoff/div2_bias.toml
+signoff sim signoff/div2_core.toml core --corner tt --schematic
+.venv/bin/python -m pytest -q tests/test_draw.py
+```
+
+`python3 layout/draw.py OUT` writes both GDS files to the folder OUT (default build/layout). `layout/picture.py GDS PNG` renders either file with the kit's layer colours, 600 pixels wide by default. The lock check of `signoff run` passes only where ../shared exists beside the project.
+
+## Planted fault
+
+tests/faults/quad_source_cut.patch leaves out the via from the first source stripe of the upper cross-pair island to its srcp bus. That stripe serves only the first M3 finger, whose source then floats. `signoff run signoff/div2_core.toml` applies the patch to a copy of the project, redraws the GDS there with `python3 layout/draw.py build/layout`, and expects LVS to fail.
