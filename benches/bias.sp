@@ -32,6 +32,16 @@ xm2 dn gn tail 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.960 as=8.700 pd=5
 vdp vdd dp 0
 vdn vdd dn 0
 
+* tank switches behind their gate resistors, with both units on
+* An on switch loads vg with its whole channel, so its nodes sit at vss here.
+xr0g vg g0 0 sky130_fd_pr__res_high_po_0p35 l=20
+xr1g vg g1 0 sky130_fd_pr__res_high_po_0p35 l=20
+xs0 0 g0 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=15.9 ps=15.9
+xs1 0 g1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
+
+* vg routing to the tank, as the top level estimates it
+cw_vgtank vg 0 10f
+
 * buffer pair with its gates at vdd
 xb1 db vdd btail 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
 xb2 db vdd btail 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7

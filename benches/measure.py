@@ -309,9 +309,10 @@ def return_loss_db(impedance):
 
 
 def device_stress(folder):
-    """The largest voltage across any two terminals of any device, with the device, the pair and the run.
+    """The largest voltage across any two terminals of any device, outside and inside the en edge's window.
 
-    run.log holds 'stress run MODE MHZ' ahead of each run's 'stress DEVICE PAIR VOLTS' lines.
+    run.log holds 'stress run MODE MHZ' ahead of each run's 'stress DEVICE PAIR VOLTS EDGE_VOLTS' lines.
+    Each worst comes as (volts, device, pair, run).
     """
     path = Path(folder) / "run.log"
     if not path.is_file():
@@ -327,17 +328,20 @@ def device_stress(folder):
             runs[current] = []
             continue
         try:
-            device, pair, volts = words[1], words[2], float(words[3])
+            device, pair, volts, edge = words[1], words[2], float(words[3]), float(words[4])
         except (IndexError, ValueError):
             raise MeasureError(f"{path}: unreadable stress line '{line.strip()}'") from None
-        if current is None or len(words) != 4 or not math.isfinite(volts):
+        if current is None or len(words) != 5 or not (math.isfinite(volts) and math.isfinite(edge)):
             raise MeasureError(f"{path}: unreadable stress line '{line.strip()}'")
-        runs[current].append((volts, device, pair))
+        runs[current].append((volts, edge, device, pair))
     if not runs:
         raise MeasureError(f"{path}: no stress lines")
     if short := [run for run, values in runs.items() if len(values) != probes]:
         raise MeasureError(f"{path}: {', '.join(short)} printed a number of stress lines other than {probes}")
-    return max((value + (run,) for run, values in runs.items() for value in values), key=lambda item: item[0])
+    every = [value + (run,) for run, values in runs.items() for value in values]
+    kept = max(every, key=lambda item: item[0])
+    edge = max(every, key=lambda item: item[1])
+    return (kept[0],) + kept[2:], (edge[1],) + edge[2:]
 
 
 def band(folder):
@@ -362,9 +366,10 @@ def band(folder):
                 _say(f"band {mode} {ghz:.3f} GHz: input {impedance.real:.1f} {impedance.imag:+.1f}j ohm")
                 figures += [("zin_re_ohm", impedance.real), ("zin_im_ohm", impedance.imag),
                             ("return_loss_db", return_loss_db(impedance))]
-    volts, device, pair, run = device_stress(folder)
+    (volts, device, pair, run), (edge, edge_device, edge_pair, edge_run) = device_stress(folder)
     _say(f"band: worst device stress {volts:.3f} V, {device} {pair}, {run}")
-    for name, value in figures + [("tank_peak_v", peak), ("stress_v", volts)]:
+    _say(f"band: worst device stress at the en edge {edge:.3f} V, {edge_device} {edge_pair}, {edge_run}")
+    for name, value in figures + [("tank_peak_v", peak), ("stress_v", volts), ("stress_edge_v", edge)]:
         _show(name, value)
 
 

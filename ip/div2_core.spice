@@ -4,7 +4,9 @@
 
 * input pair
 * 13.5 uA/um at 0.65 mA (low power), gm/ID 12 and Vdsat 0.1 V from the tt table.
-* At 29 uA/um in wide mode it still stays 0.3 V out of triode at the slow corner.
+* In wide mode at the slow corner and 4.88 GHz, M1 stays 0.30 V out of triode but
+* M2 only 0.07 V, because the secondary swings srcn by 1.23 Vpp against srcp's
+* 0.79 Vpp (0.36 and 0.13 V at tt).
 * 4 um fingers leave room over the row for srcp, tail and srcn buses wide
 * enough for the wide-mode current.
 xm1 srcp gp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.720 as=7.720 pd=51.36 ps=59.86
@@ -13,8 +15,9 @@ xm2 srcn gn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.720 as=6.720
 * cross pair on srcp
 * 3 uA/um at 0.33 mA, gm/ID 19 at tt, between the L 0.15 and L 0.3 tables.
 * L 0.18 halves the drain conductance of L 0.15 and pumps 10 % more per mA.
-* 112 um against the diode pair's 96 um trims the balanced quad's DC loss from
-* 0.19 to 0.10 mS at tt
+* 112 um against the diode pair's 96 um trims the quad's DC loss with equal tail
+* shares from 0.19 to 0.10 mS at tt. In lock the shares are not equal: the cross
+* pair carries 1.42 mA against the diode pair's 1.33 mA in wide mode at tt.
 xm3 tankp tankn srcp vss sky130_fd_pr__nfet_01v8 w=112 l=0.18 nf=16 ad=15.680 as=17.430 pd=116.48 ps=130.98
 xm4 tankn tankp srcp vss sky130_fd_pr__nfet_01v8 w=112 l=0.18 nf=16 ad=15.680 as=17.430 pd=116.48 ps=130.98
 

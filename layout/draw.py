@@ -314,6 +314,36 @@ def poly_resistor(cell, x, y, length, horizontal=False):
     return (x, y - 1.05), (x, y + length + 1.05)
 
 
+def folded_resistor(cell, x, y, height, legs, pitch):
+    """sky130_fd_pr__res_high_po_0p35 in an odd number of upright legs, each height
+    tall from y and pitch apart from x rightwards. The first leg ends in a head on
+    top and the last in one below. Returns the centres of the two met1 heads, top one first."""
+    right, top = x + (legs - 1) * pitch, y + height
+
+    # legs joined alternately at the bottom and the top
+    for layer in ("polyres", "poly"):
+        for index in range(legs):
+            centre = x + index * pitch
+            rect(cell, layer, centre - 0.175, y, centre + 0.175, top)
+            if index + 1 < legs:
+                low = y if index % 2 == 0 else top - 0.35
+                rect(cell, layer, centre, low, centre + pitch, low + 0.35)
+    rect(cell, "rpm", x - 0.635, y - 2.28, right + 0.635, top + 2.28)
+    rect(cell, "psdm", x - 0.285, y - 2.19, right + 0.285, top + 2.19)
+    rect(cell, "npc", x - 0.27, y - 2.175, right + 0.27, top + 2.175)
+
+    # heads as in poly_resistor
+    for centre, edge, sign in ((x, top, 1), (right, y, -1)):
+        rect(cell, "poly", centre - 0.175, edge, centre + 0.175, edge + sign * 2.08)
+        rect(cell, "licon", centre - 0.095, edge, centre + 0.095, edge + sign * 2.0)
+        rect(cell, "li", centre - 0.175, edge - sign * 0.08, centre + 0.175, edge + sign * 2.08)
+        for index in range(6):
+            near = edge + sign * (0.015 + 0.36 * index)
+            rect(cell, "mcon", centre - 0.085, near, centre + 0.085, near + sign * 0.17)
+        rect(cell, "met1", centre - 0.125, edge - sign * 0.055, centre + 0.125, edge + sign * 2.05)
+    return (x, top + 1.05), (right, y - 1.05)
+
+
 def mim_cap(cell, x, y, width, length):
     """sky130_fd_pr__cap_mim_m3_1 with its capm at x, y and the top plate on met4.
     The bottom plate's met3 reaches 1.66 um right of the capm, where a via3 column
@@ -658,7 +688,7 @@ def div2_bias(library):
     nmos = [
         ("xswn", 4, 0.15, 2, ["nref", "ibias", "nref"], "enp"),
         ("xoff", 1, 0.15, 1, ["vss", "nref"], "enb"),
-        ("xi1n", 0.5, 0.15, 1, ["vss", "enb"], "en"),
+        ("xi1n", 2, 0.15, 1, ["vss", "enb"], "en"),
         ("xi2n", 1, 0.15, 1, ["vss", "enp"], "enb"),
         ("xnbn", 1, 0.15, 1, ["vss", "nx"], "en"),
         ("xnan", 1, 0.15, 1, ["nx", "wideb"], "mode"),
@@ -680,24 +710,27 @@ def div2_bias(library):
     tap(cell, 0.0, vss_rail - 0.17, nmos_right + 0.3, vss_rail + 0.17)
 
     # pmos rows, drains at the bottom and gate contacts below
-    vdd_rail = y_pbot + 2.67
+    ibias_rail = y_pbot + 2.67
     ibias_well = (-0.2, y_pbot - 0.18)
     x = 0.3
     switch = mosfet(cell, x, y_pbot, 2.0, 0.18, ["bottom"] * 8, kind="p", bar=True)
-    strap(cell, switch, [0, 2, 4, 6, 8], vdd_rail)
+    strap(cell, switch, [0, 2, 4, 6, 8], ibias_rail)
     d_bar = y_pbot - 0.78
     strap(cell, switch, [1, 3, 5, 7], d_bar)
-    tap(cell, switch.x, vdd_rail - 0.17, switch.right, vdd_rail + 0.17, "n")
-    rect(cell, "nwell", ibias_well[0], ibias_well[1], switch.right + 0.4, vdd_rail + 0.35)
+    tap(cell, switch.x, ibias_rail - 0.17, switch.right, ibias_rail + 0.17, "n")
+    rect(cell, "nwell", ibias_well[0], ibias_well[1], switch.right + 0.4, ibias_rail + 0.35)
     to_track(*switch.contact, "enb", "met3")
     to_track(switch.stripes[4], d_bar, "nref", "met3")
     x_ibias = switch.right + 0.5
-    wire(cell, "met1", [(switch.stripes[-1], vdd_rail), (x_ibias, vdd_rail)], 0.29)
-    to_track(x_ibias, vdd_rail, "ibias", "met3")
+    wire(cell, "met1", [(switch.stripes[-1], ibias_rail), (x_ibias, ibias_rail)], 0.29)
+    to_track(x_ibias, ibias_rail, "ibias", "met3")
+
+    # raise the vdd rail above the 4 um fingers of xi2p
+    vdd_rail = y_pbot + 4.67
 
     pmos = [
         ("xi1p", 1, 0.15, 1, ["vdd", "enb"], "en"),
-        ("xi2p", 2, 0.15, 1, ["vdd", "enp"], "enb"),
+        ("xi2p", 8, 0.15, 2, ["vdd", "enp", "vdd"], "enb"),
         ("xnbp", 1, 0.15, 1, ["vdd", "wideb"], "en"),
         ("xnap", 1, 0.15, 1, ["vdd", "wideb"], "mode"),
         ("xi3p", 4, 0.15, 2, ["vdd", "wide", "vdd"], "wideb"),
@@ -732,14 +765,29 @@ def div2_bias(library):
     stack(cell, x_tail, tail_bar, "met1", "met3")
     wire(cell, "met3", [(x_tail, tail_bar), (x_tail, tracks["tail"][0])], 0.33)
     stack(cell, x_tail, tracks["tail"][0], "met2", "met3")
-    to_track(*wide.contact, "wide", "met3")
+
+    # feed the switch gate from wide through xrw
+    # Magic takes each fold as one width shorter than its centre line, so the legs
+    # are 6.565 um tall for an extracted l of 20 um.
+    head_wide, head_gate = folded_resistor(cell, 19.8, 10.5, 6.565, 3, 0.85)
+    wire(cell, "met1", [(head_gate[0], wide.contact[1]), wide.contact], 0.26)
+    x_wide, y_wide = head_wide[0], channel["wide"]
+    stack(cell, x_wide, y_wide, "met1", "met4")
+    spans["wide"].append(x_wide)
+
+    # decouple wide above the switch, 1.34 um clear of the tail riser (capm.11)
+    wide_plate, _ = mim_cap(cell, 23.0, 16.0, 8.0, 8.0)
+    wire(cell, "met4", [(x_wide, y_wide), (wide_plate[0] + 0.3, y_wide)], 0.6)
+    x_wide_plate = 32.36
+    wire(cell, "met3", [(x_wide_plate, 16.0), (x_wide_plate, tracks["vss"][0])], 0.6)
+    stack(cell, x_wide_plate, tracks["vss"][0], "met2", "met3")
 
     # vg replica resistors and decoupling
     x_ru, x_rr = 31.0, 33.2
     head_vg, head_vdd = poly_resistor(cell, x_ru, 19.3, 2.8)
     stack(cell, head_vg[0], channel["vg"], "met1", "met2")
     spans["vg"].append(head_vg[0])
-    wire(cell, "met1", [(pmos_right, vdd_rail), (x_ru, vdd_rail)], 0.29)
+    wire(cell, "met1", [(pmos_right, vdd_rail), (x_ru, vdd_rail), head_vdd], 0.29)
     head_rb, head_rt = poly_resistor(cell, x_rr, 13.0, 1.8)
     for net in ("rb", "rt"):
         stack(cell, x_rr, channel[net], "met1", "met2")

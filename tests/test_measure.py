@@ -346,14 +346,16 @@ BAND_RUNS = [(mode, ghz) for mode, frequencies in measure.BAND_GHZ.items() for g
 STRESS_PROBES = (ROOT / "benches" / "stress.sp").read_text().count("echo stress ")
 
 
-def stress_log(folder, worst=None):
-    """run.log with 1.0 V on every probe of every band run, and worst = (run index, volts) on one device."""
+def stress_log(folder, worst=None, edge=None):
+    """run.log with 1.0 V on every probe of every band run (0.9 V at the en edge), and worst or edge =
+    (run index, volts) on one device."""
     lines = ["Note: ngspice header"]
     for index, (mode, ghz) in enumerate(BAND_RUNS):
         lines.append(f"stress run {mode} {round(ghz * 1000)}")
         for probe in range(STRESS_PROBES):
             volts = worst[1] if worst and index == worst[0] and probe == 7 else 1.0
-            lines.append(f"stress xcore.xm{probe} gs {volts:.6e}")
+            edge_volts = edge[1] if edge and index == edge[0] and probe == 3 else 0.9
+            lines.append(f"stress xcore.xm{probe} gs {volts:.6e} {edge_volts:.6e}")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -438,15 +440,25 @@ def test_band_prints_the_worst_device_stress(tmp_path, capsys, worst):
     assert f"xcore.xm7 gs, {mode} {round(ghz * 1000)} MHz" in captured.err
 
 
+def test_band_prints_the_worst_stress_at_the_en_edge_apart(tmp_path, capsys):
+    print("2.03 V at the en edge in band run 2, at most 1.5 V elsewhere")
+    band_folder(tmp_path, SWINGS, [(2.0, 2.0)] * 10, worst=(5, 1.5))
+    stress_log(tmp_path, (5, 1.5), (2, 2.03))
+    measure.band(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["stress_v"] == [pytest.approx(1.5)]
+    assert found["stress_edge_v"] == [pytest.approx(2.03)]
+
+
 def test_stress_worst_does_not_depend_on_order(tmp_path):
     for first, second in ((1.2, 1.9), (1.9, 1.2)):
-        lines = [f"stress run wide 4600"] + [f"stress xcore.xm{n} gs 1.0" for n in range(STRESS_PROBES)]
-        lines[1] = f"stress xcore.xm0 gs {first}"
-        lines += [f"stress run lp 4780"] + [f"stress xcore.xm{n} ds 1.0" for n in range(STRESS_PROBES)]
-        lines[-1] = f"stress xcore.xm{STRESS_PROBES - 1} ds {second}"
+        lines = [f"stress run wide 4600"] + [f"stress xcore.xm{n} gs 1.0 {second}" for n in range(STRESS_PROBES)]
+        lines[1] = f"stress xcore.xm0 gs {first} 0.5"
+        lines += [f"stress run lp 4780"] + [f"stress xcore.xm{n} ds 1.0 0.5" for n in range(STRESS_PROBES)]
+        lines[-1] = f"stress xcore.xm{STRESS_PROBES - 1} ds {second} {first}"
         (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-        volts, device, pair, run = measure.device_stress(tmp_path)
-        assert volts == 1.9
+        (volts, device, pair, run), (edge, *_) = measure.device_stress(tmp_path)
+        assert volts == 1.9 and edge == 1.9
         assert (device, pair, run) == (("xcore.xm0", "gs", "wide 4600 MHz") if first > second else
                                        (f"xcore.xm{STRESS_PROBES - 1}", "ds", "lp 4780 MHz"))
 
@@ -462,12 +474,12 @@ def test_damaged_stress_log_fails(tmp_path, damage):
     elif damage == "none":
         path.write_text("\n".join(line for line in lines if not line.startswith("stress")) + "\n")
     elif damage == "garbled":
-        lines[5] = "stress xcore.xm3 gs 1.0e+0.3"
+        lines[5] = "stress xcore.xm3 gs 1.0e+0.3 0.9"
         path.write_text("\n".join(lines) + "\n")
     elif damage == "short":
         path.write_text("\n".join(lines[:-1]) + "\n")
     else:
-        lines[5] = "stress xcore.xm3 gs nan"
+        lines[5] = "stress xcore.xm3 gs nan 0.9"
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.device_stress(tmp_path)

@@ -31,7 +31,7 @@ def test_device_terminals_as_the_bench_names_them(name, terminals):
 
 def test_probe_lines_of_a_diode_and_a_grounded_source():
     text = stress.probes([("xbias.xref", ["xdut.xbias.nref", "xdut.xbias.nref", None])])
-    assert "vecmax(abs(v(xdut.xbias.nref)) * stress_keep)" in text
+    assert "let stress_difference = abs(v(xdut.xbias.nref))" in text
     assert "echo stress xbias.xref gs" in text and "echo stress xbias.xref ds" in text
     assert "xbias.xref gd" not in text
 

@@ -5,7 +5,7 @@ Two blocks of div2 are drawn in sky130A: the core (div2_core) and its bias (div2
 | block | size | area | devices matched by LVS |
 |---|---|---:|---:|
 | div2_core | 29.2 um by 29.8 um | 872 um² | 16 |
-| div2_bias | 48.3 um by 27.7 um | 1337 um² | 28 |
+| div2_bias | 48.3 um by 28.3 um | 1366 um² | 30 |
 
 The sizes are the bounding boxes of the GDS files, and the areas and device counts are from `signoff run` on each configuration.
 
@@ -93,7 +93,9 @@ The extracted values are from `signoff run signoff/div2_core.toml`, and the sche
 
 The mirror row lies along the bottom inside its own substrate ring. It holds every leg that copies the reference: the low-power tail leg (xtl), the wide tail leg (xtw), the buffer tail leg (xtb), the reference (xref) and their dummies, as 72 fingers of 2 um by 0.3 um in one diffusion. The ring has no met1 on its top side, because the stripes' met1 crosses it on the way up to four met2 row tracks (vss, btail, tail and tw). The reference's drain resistor xrd lies below the ring and is joined in met2 to the nrd stripe and to the nref line.
 
-Above the row tracks, the NMOS devices of the reference switch, the enable and mode logic and the vg replica (xm1r, xrsw) sit in one row on a vss tap rail, and the PMOS devices sit in a row above them. Between the two rows a channel of twelve met2 tracks at a 0.62 um pitch carries ibias, nref, vg, rt, rb and the logic nets. The reference switch xswp sits at the left of the pmos row in a well of its own, whose tap rail is ibias. The other pmos devices share a vdd well. The wide switch xws (12 fingers of 5 um) sits right of the logic, with its tw bar below it and its tail bar above it. The replica resistors xru and xrr and the 5 um by 5 um MIM xcvg fill the right side. The MIM's top plate reaches the vg track on met4 and its bottom plate reaches the vss track on met3.
+Above the row tracks, the NMOS devices of the reference switch, the enable and mode logic and the vg replica (xm1r, xrsw) sit in one row on a vss tap rail, and the PMOS devices sit in a row above them. Between the two rows a channel of twelve met2 tracks at a 0.62 um pitch carries ibias, nref, vg, rt, rb and the logic nets. The reference switch xswp sits at the left of the pmos row in a well of its own, whose tap rail is ibias. The other pmos devices share a vdd well, whose tap rail lies 2 um above the ibias rail to clear the two 4 um fingers of xi2p. The wide switch xws (12 fingers of 5 um) sits right of the logic, with its tw bar below it and its tail bar above it. Its gate (wideg) is fed from wide through xrw, which is folded into three upright legs between the logic and the switch and passes under the channel. The 8 um by 8 um MIM xcwide sits above the switch, over the vg track. Its top plate reaches the wide track on met4 and its bottom plate reaches the vss track on met3. The replica resistors xru and xrr and the 5 um by 5 um MIM xcvg fill the right side, and xcvg is joined to the vg and vss tracks in the same way.
+
+xrw has legs of 6.565 um at a 0.85 um pitch, which is 20.695 um along its centre line. Magic counts each of the two folds as one width (0.35 um) shorter than the centre line, so it extracts l = 19.995 um against the schematic's 20 um, and LVS and the extracted netlist agree with the schematic. If you redraw the legs, check the extracted l in build/extracted/div2_bias.spice with `signoff extract signoff/div2_bias.toml div2_bias`.
 
 ### Matching
 
@@ -128,40 +130,41 @@ Every active gate is contacted below the row, on one li and met1 line that is nr
 
 ### Extracted wiring
 
-Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gives 167.1 fF of wiring in all. The table gives each net's total as for the core. ip/div2.spice estimates wire loads only for vg and btail.
+Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gives 182.2 fF of wiring in all. The table gives each net's total as for the core. ip/div2.spice estimates wire loads only for vg and btail.
 
 | net | extracted (fF) | estimate (fF) |
 |---|---:|---:|
-| vss | 105.7 | |
-| tw | 46.1 | |
-| tail | 42.9 | |
+| vss | 119.7 | |
+| tw | 46.3 | |
+| tail | 43.2 | |
 | nref | 35.3 | |
-| btail | 15.3 | 20 |
-| vg | 11.0 | 15 |
-| vdd | 10.5 | |
+| btail | 15.4 | 20 |
+| vdd | 14.8 | |
+| wide | 12.4 | |
+| vg | 12.3 | 15 |
 | ibias | 9.8 | |
-| wide | 9.0 | |
-| enb | 8.3 | |
-| enp | 8.3 | |
-| en | 6.6 | |
-| wideb | 5.4 | |
-| rt | 5.2 | |
-| mode | 5.1 | |
-| rb | 4.8 | |
+| enp | 9.2 | |
+| enb | 9.0 | |
+| en | 6.7 | |
+| rt | 5.6 | |
+| wideb | 5.6 | |
+| mode | 5.2 | |
+| rb | 4.9 | |
+| wideg | 4.1 | |
 | nx | 3.2 | |
 | nrd | 1.7 | |
 
-Note that the bias's 42.9 fF on tail come on top of the core's 28.0 fF, and the top level's estimate of 15 fF on tail covers the core only.
+Note that the bias's 43.2 fF on tail come on top of the core's 28.0 fF, and the top level's estimate of 15 fF on tail covers the core only.
 
 ### Tail start row
 
-benches/bias.sp feeds ibias from a kit PMOS mirror, loads tail with a copy of the core's input pair and btail with a copy of the buffer pair, and raises en at 5 ns in each mode. It prints the time after en at which the core's tail current last leaves 5 % of its final value (tail_start_ns), and the final currents. The row tail_start limits tail_start_ns to 10 ns in both modes.
+benches/bias.sp feeds ibias from a kit PMOS mirror, loads tail with a copy of the core's input pair and btail with a copy of the buffer pair, and raises en at 5 ns in each mode. vg is loaded as in the divider: by the input pair's gate resistors and coupling MIMs, by the tank's two switch gates (10 um and 20 um) behind their 20 kohm resistors, and by the top level's 10 fF estimate of the routing to the tank. Both tank units are on in the bench, because an on switch loads vg with its whole channel. The bench prints the time after en at which the core's tail current last leaves 5 % of its final value (tail_start_ns), and the final currents. The row tail_start limits tail_start_ns to 10 ns in both modes.
 
 | corner | schematic, wide (ns) | schematic, low power (ns) | extracted, wide (ns) | extracted, low power (ns) | tail, wide (mA) | tail, low power (mA) | btail (mA) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 6.85 | 7.15 | 7.74 | 8.04 | 2.74 | 1.25 | 0.41 |
-| slow | 6.55 | 6.85 | 7.49 | 7.78 | 2.52 | 1.16 | 0.38 |
-| fast | 6.89 | 7.22 | 7.72 | 8.06 | 2.90 | 1.32 | 0.43 |
+| tt | 6.80 | 7.11 | 7.66 | 7.96 | 2.74 | 1.25 | 0.41 |
+| slow | 6.48 | 6.78 | 7.37 | 7.66 | 2.52 | 1.16 | 0.38 |
+| fast | 6.86 | 7.19 | 7.66 | 8.01 | 2.90 | 1.32 | 0.43 |
 
 The extracted values and the currents are from `signoff run signoff/div2_bias.toml`, and the schematic values from `signoff sim signoff/div2_bias.toml bias --corner CORNER --schematic`.
 
