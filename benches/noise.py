@@ -36,6 +36,7 @@ def main():
     print(f"noise: corner {simulate.given('CORNER')}, en high, no input", file=sys.stderr, flush=True)
 
     # three noise runs a mode: output and tank near the offset, and the tank over a wide band
+    # The wide-band total is integrated from the spectrum, as in benches/seed.sp.
     control, plot = [], 0
     for mode, level in MODES.items():
         control += [f"alterparam mode = {level}", "reset",
@@ -43,8 +44,9 @@ def main():
                     f"wrdata {mode}_out.txt onoise_spectrum",
                     "noise v(xdut.tankp,xdut.tankn) vseed lin 201 2.39g 2.49g", f"setplot noise{plot + 3}",
                     f"wrdata {mode}_tank.txt onoise_spectrum",
-                    "noise v(xdut.tankp,xdut.tankn) vseed lin 1000 0.2g 10g", f"setplot noise{plot + 6}",
-                    f"let {mode}_total = onoise_total", f"echo {mode}_tank_total = $&{mode}_total"]
+                    "noise v(xdut.tankp,xdut.tankn) vseed lin 1000 0.2g 10g", f"setplot noise{plot + 5}",
+                    f"let {mode}_total = sqrt(mean(onoise_spectrum^2)*(frequency[999]-frequency[0]))",
+                    f"echo {mode}_tank_total = $&{mode}_total"]
         plot += 6
     params = {"fin": "4.88g", "emf": 0, "mode": 1, "ten": "5n", "en_idle": vdd, "seed_step": "50p", "seed_sigma": 0}
     try:

@@ -9,11 +9,16 @@
 set num_threads=1
 noise v(xdut.tankp,xdut.tankn) vseed lin 1000 0.2g 10g
 let seed_step = 50p
-let tank_noise = noise2.onoise_total
+let span = noise1.frequency[length(noise1.frequency)-1] - noise1.frequency[0]
+
+* integrate the spectrum on its even grid, not with onoise_total
+* With the extracted core, onoise_total came out as NaN at tt while every point of the
+* spectrum was finite, and the rectangle sum of the spectrum agrees with it within 1 %
+* where both are defined.
+let tank_noise = sqrt(mean(noise1.onoise_spectrum^2)*span)
 let zsq = (noise1.onoise_spectrum/noise1.inoise_spectrum)^2
 let arg = pi*noise1.frequency*seed_step
 let hold = (sin(arg)/arg)^2
-let span = noise1.frequency[length(arg)-1] - noise1.frequency[0]
 let sigma = sqrt(tank_noise^2/(2*seed_step*mean(zsq*hold)*span))
 let tank_noise_uv = tank_noise*1e6
 let seed_sigma_na = sigma*1e9
