@@ -31,7 +31,7 @@ foreach run w4600 w4800 w4880 w4967 w5000 l4780 l4800 l4880 l4967 l4980
   reset
   save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(rfp) v(rfn)
   .include stress_save.sp
-  tran 5p 100n 0 5p
+  tran 10p 60n 0 10p
   let tankp = v(xdut.tankp)
   let tankn = v(xdut.tankn)
   let tank = tankp - tankn

@@ -3,11 +3,7 @@ div2 divide bench
 .include fixture.sp
 
 .param fin=4.88g emf=0.6325 mode=1 ten=5n en_idle=0
-.param seed_step=50p seed_sigma=0 tone_amp=0 tone_phase=0
-
-* low-start seed, a tone at half the input
-vtone tone 0 sin(0 {tone_amp} {fin/2} {ten} 0 {tone_phase})
-gtone xdut.tankn xdut.tankp tone 0 1
+.param seed_step=50p seed_sigma=0
 
 .include seed.sp
 
@@ -16,101 +12,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* size the low-start tone
-* fout and ten repeat fin/2 and ten of the .param line.
-* A noise start is Gaussian in the growing phase, so a wake-up can start far below its rms.
-* The low-start runs replace the noise by a tone of 2 % of the kT/C amplitude, placed at the
-* phase at which the noise run locked, which is taken as the growing phase. The tone's current
-* gives the passive tank that amplitude at half the input, from |Z| of the same noise run.
-set fout = 2.44g
-set ten = 5n
-let index = floor(($fout - noise1.frequency[0])/(noise1.frequency[1] - noise1.frequency[0]) + 0.5)
-let tone = 0.02*tank_noise/sqrt(zsq[index])
-let tone_na = tone*1e9
-echo low_start_tone_na = $&tone_na
+alterparam seed_sigma = $&sigma
 
-* keep the sizes as variables, which outlive the noise run's vectors
-set seed_size = $&sigma
-set tone_size = $&tone
-
-* wide mode from power-up
-alterparam seed_sigma = $seed_size
-reset
-save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(en) v(vdd) i(vip) i(vib) v(xdut.vg) v(xdut.gp) v(xdut.gn)
-tran 5p 100n 0 5p
-let tank = v(xdut.tankp) - v(xdut.tankn)
-let out = v(outp) - v(outn)
-let rf = v(sp) - v(sn)
-let enable = v(en)
-let supply = v(vdd)
-let idd = i(vip)
-let iib = i(vib)
-let vg = v(xdut.vg)
-let gp = v(xdut.gp)
-let gn = v(xdut.gn)
-wrdata divide_wide.txt tank out rf enable supply idd iib vg gp gn
-let trise = 0
-meas tran trise when tank=0 rise=last
-if trise < 50n
-  echo Error: no tank crossing late in the locked run
-  quit 1
+* each mode from power-up
+foreach mode_value 1 0
+  set mode_name = lp
+  if $mode_value = 1
+    set mode_name = wide
+  end
+  alterparam mode = $mode_value
+  reset
+  save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(en) v(vdd) i(vip) i(vib) v(xdut.vg) v(xdut.gp) v(xdut.gn)
+  tran 10p 100n 0 10p
+  let tank = v(xdut.tankp) - v(xdut.tankn)
+  let out = v(outp) - v(outn)
+  let rf = v(sp) - v(sn)
+  let enable = v(en)
+  let supply = v(vdd)
+  let idd = i(vip)
+  let iib = i(vib)
+  let vg = v(xdut.vg)
+  let gp = v(xdut.gp)
+  let gn = v(xdut.gn)
+  wrdata divide_{$mode_name}.txt tank out rf enable supply idd iib vg gp gn
 end
-let phase = -360*$fout*(trise - $ten)
-echo growing_phase_deg = $&phase
-
-* wide mode from a low start in the growing phase
-alterparam seed_sigma = 0
-alterparam tone_amp = $tone_size
-alterparam tone_phase = $&phase
-reset
-save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(en) v(vdd)
-tran 5p 100n 0 5p
-let tank = v(xdut.tankp) - v(xdut.tankn)
-let out = v(outp) - v(outn)
-let rf = v(sp) - v(sn)
-let enable = v(en)
-let supply = v(vdd)
-wrdata divide_wide_low.txt tank out rf enable supply
-
-* low-power mode, again from power-up
-alterparam mode = 0
-alterparam seed_sigma = $seed_size
-alterparam tone_amp = 0
-reset
-save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(en) v(vdd) i(vip) i(vib) v(xdut.vg) v(xdut.gp) v(xdut.gn)
-tran 5p 100n 0 5p
-let tank = v(xdut.tankp) - v(xdut.tankn)
-let out = v(outp) - v(outn)
-let rf = v(sp) - v(sn)
-let enable = v(en)
-let supply = v(vdd)
-let idd = i(vip)
-let iib = i(vib)
-let vg = v(xdut.vg)
-let gp = v(xdut.gp)
-let gn = v(xdut.gn)
-wrdata divide_lp.txt tank out rf enable supply idd iib vg gp gn
-let trise = 0
-meas tran trise when tank=0 rise=last
-if trise < 50n
-  echo Error: no tank crossing late in the locked run
-  quit 1
-end
-let phase = -360*$fout*(trise - $ten)
-echo growing_phase_deg = $&phase
-
-* low-power mode from a low start in the growing phase
-alterparam seed_sigma = 0
-alterparam tone_amp = $tone_size
-alterparam tone_phase = $&phase
-reset
-save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn) v(en) v(vdd)
-tran 5p 100n 0 5p
-let tank = v(xdut.tankp) - v(xdut.tankn)
-let out = v(outp) - v(outn)
-let rf = v(sp) - v(sn)
-let enable = v(en)
-let supply = v(vdd)
-wrdata divide_lp_low.txt tank out rf enable supply
 .endc
 .end

@@ -27,7 +27,7 @@ reset
 
 * kick, then 100 ns of decay and a 2 ns window
 save v(xdut.tankp) v(xdut.tankn) v(kick)
-tran 5p 113n 0 5p
+tran 10p 113n 0 10p
 let tank = v(xdut.tankp) - v(xdut.tankn)
 let kick = v(kick)
 wrdata kick.txt tank kick

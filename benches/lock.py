@@ -30,13 +30,13 @@ class Edge:
 
 
 # fixed brackets, until the model predicts the edges
-# They hold the schematic's edges at tt (2.96, 6.69, 3.86 and 6.01 GHz) moved by the tank's
-# -5 % and +5.6 % corner spread; a search widens its bracket where an edge lies outside.
+# They hold the schematic's edges at slow and fast (2.67 to 3.11, 6.61 to 6.71, 3.59 to 3.96 and
+# 6.00 to 6.09 GHz) with some room; a search widens its bracket where an edge lies outside.
 EDGES = [
-    Edge("wide_low_ghz", "wide", 4.60, 3.20, 2.70),
-    Edge("wide_high_ghz", "wide", 5.00, 6.20, 7.20),
-    Edge("lp_low_ghz", "lp", 4.78, 4.15, 3.60),
-    Edge("lp_high_ghz", "lp", 4.98, 5.65, 6.45),
+    Edge("wide_low_ghz", "wide", 4.60, 3.25, 2.55),
+    Edge("wide_high_ghz", "wide", 5.00, 6.45, 6.90),
+    Edge("lp_low_ghz", "lp", 4.78, 4.10, 3.45),
+    Edge("lp_high_ghz", "lp", 4.98, 5.85, 6.30),
 ]
 
 MODES = {"wide": 1, "lp": 0}
@@ -126,7 +126,7 @@ def point(edge, ghz, sigma, folder):
     params = {"fin": f"{ghz:.3f}g", "emf": simulate.EMF_0DBM, "mode": MODES[edge.mode], "ten": f"{EN_NS}n", "en_idle": 0,
               "seed_step": "50p", "seed_sigma": f"{sigma:.6g}"}
     control = f"""save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn)
-tran 5p {STOP_NS}n 0 5p
+tran 10p {STOP_NS}n 0 10p
 let tank = v(xdut.tankp) - v(xdut.tankn)
 let out = v(outp) - v(outn)
 let rf = v(sp) - v(sn)

@@ -19,7 +19,7 @@ RESIDUAL_DELAY_S = 100e-9
 SAMPLES_PER_CYCLE = 64
 
 DIVIDE_RUNS = {"wide": "divide_wide.txt", "lp": "divide_lp.txt"}
-LOW_START_RUNS = {"wide": "divide_wide_low.txt", "lp": "divide_lp_low.txt"}
+LOW_START_RUNS = {"wide": "start_wide.txt", "lp": "start_lp.txt"}
 BAND_GHZ = {"wide": (4.600, 4.800, 4.880, 4.967, 5.000), "lp": (4.780, 4.800, 4.880, 4.967, 4.980)}
 IMPEDANCE_GHZ = (4.600, 4.880, 5.000)
 SOURCE_OHM = 50.0
@@ -277,15 +277,6 @@ def divide(folder):
                     ("gate_settle_ns", max(gates) * 1e9)]
         powers[mode] = power_mw(wave, lock)
 
-    # judge the low-start runs on phase alone
-    for mode, file in LOW_START_RUNS.items():
-        wave = read_waveforms(folder / file, ["tank", "out", "rf", "enable", "supply"])
-        lock = assess(wave)
-        state = "locked" if lock.locked else "not locked"
-        _say(f"divide {mode} from a low start: {state}, drift {lock.drift_deg:.3g} deg, tank {lock.tank_vpp * 1e3:.4g} mVpp")
-        figures += [("drift_deg", judged_drift(lock)),
-                    ("settle_ns", settle_time(lock, enable_time(wave)) * 1e9)]
-
     # print only once every run is measured
     for name, value in figures + [("wide_mw", powers["wide"]), ("lp_mw", powers["lp"])]:
         _show(name, value)
@@ -344,6 +335,20 @@ def device_stress(folder):
     return (kept[0],) + kept[2:], (edge[1],) + edge[2:]
 
 
+def low_start(folder):
+    figures = []
+    for mode, file in LOW_START_RUNS.items():
+        wave = read_waveforms(Path(folder) / file, ["tank", "out", "rf", "enable", "supply"])
+        lock = assess(wave)
+        state = "locked" if lock.locked else "not locked"
+        _say(f"start {mode} from a low start: {state}, drift {lock.drift_deg:.3g} deg, tank {lock.tank_vpp * 1e3:.4g} mVpp")
+        figures += [("drift_deg", judged_drift(lock)), ("settle_ns", settle_time(lock, enable_time(wave)) * 1e9)]
+
+    # print only once every run is measured
+    for name, value in figures:
+        _show(name, value)
+
+
 def band(folder):
     folder = Path(folder)
     figures, peak = [], -math.inf
@@ -397,7 +402,7 @@ def sleep(folder):
     _show("idd_ua", current * 1e6)
 
 
-BENCHES = {"divide": divide, "band": band, "kick": kick, "sleep": sleep}
+BENCHES = {"divide": divide, "start": low_start, "band": band, "kick": kick, "sleep": sleep}
 
 
 def main(argv=None):

@@ -266,11 +266,18 @@ def figures(text):
     return found
 
 
-def divide_folder(folder, wide=None, lp=None, low_tau=4e-9):
+def divide_folder(folder, wide=None, lp=None):
     time = grid()
     for mode, extra in (("wide", wide or {}), ("lp", lp or {})):
         write_waves(folder / f"divide_{mode}.txt", time, run(time, approach(time, 60.0, 20.0, 4e-9), **extra))
-        write_waves(folder / f"divide_{mode}_low.txt", time, run(time, approach(time, 60.0, 20.0, low_tau)))
+    return time
+
+
+def start_folder(folder, low_tau=8e-9):
+    time = grid()
+    for mode in ("wide", "lp"):
+        columns = run(time, approach(time, 60.0, 20.0, low_tau))
+        write_waves(folder / f"start_{mode}.txt", time, {name: columns[name] for name in ("tank", "out", "rf", "enable", "supply")})
     return time
 
 
@@ -280,30 +287,32 @@ def test_divide_prints_each_mode(tmp_path, capsys):
     divide_folder(tmp_path, lp={"idd": np.full_like(time, 1e-3), "iib": np.full_like(time, 25e-6)})
     measure.divide(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert len(found["drift_deg"]) == 4 and max(found["drift_deg"]) < 0.01
-    assert found["settle_ns"] == pytest.approx([4 * math.log(8)] * 4, abs=PERIOD * 1e9)
+    assert len(found["drift_deg"]) == 2 and max(found["drift_deg"]) < 0.01
+    assert found["settle_ns"] == pytest.approx([4 * math.log(8)] * 2, abs=PERIOD * 1e9)
     assert found["wide_mw"] == [pytest.approx(1.8 * 2.05, rel=1e-4)]
     assert found["lp_mw"] == [pytest.approx(1.8 * 1.025, rel=1e-4)]
+    assert len(found["vg_settle_ns"]) == 2
 
 
 def test_low_start_runs_print_their_own_settling(tmp_path, capsys):
-    print("the low-start runs settle with an 8 ns time constant, the noise runs with 4 ns")
-    divide_folder(tmp_path, low_tau=8e-9)
-    measure.divide(tmp_path)
+    print("the low-start runs settle with an 8 ns time constant")
+    start_folder(tmp_path)
+    measure.low_start(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["settle_ns"] == pytest.approx([4 * math.log(8)] * 2 + [8 * math.log(8)] * 2, abs=PERIOD * 1e9)
-    assert len(found["vg_settle_ns"]) == 2
+    assert found["settle_ns"] == pytest.approx([8 * math.log(8)] * 2, abs=PERIOD * 1e9)
+    assert max(found["drift_deg"]) < 0.01
 
 
 def test_unlocked_low_start_prints_no_settling(tmp_path, capsys):
     print("a low-start run that never grows has no settling time")
-    divide_folder(tmp_path)
+    start_folder(tmp_path)
     time = grid()
-    write_waves(tmp_path / "divide_lp_low.txt", time, run(time, 0.0, tank_vpp=0.01))
-    measure.divide(tmp_path)
+    columns = run(time, 0.0, tank_vpp=0.01)
+    write_waves(tmp_path / "start_lp.txt", time, {name: columns[name] for name in ("tank", "out", "rf", "enable", "supply")})
+    measure.low_start(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert math.isnan(found["settle_ns"][3]) and math.isnan(found["drift_deg"][3])
-    assert not math.isnan(found["settle_ns"][2])
+    assert math.isnan(found["settle_ns"][1]) and math.isnan(found["drift_deg"][1])
+    assert not math.isnan(found["settle_ns"][0])
 
 
 def test_power_keeps_its_sign(tmp_path, capsys):
@@ -582,11 +591,12 @@ def test_command_line_fails_without_files(tmp_path, bench):
     assert "no such waveform file" in done.stderr
 
 
-@pytest.mark.parametrize("file", ["divide_lp.txt", "divide_wide_low.txt"])
-def test_command_line_fails_on_one_missing_run(tmp_path, file):
+@pytest.mark.parametrize("bench, file", [("divide", "divide_lp.txt"), ("start", "start_wide.txt")])
+def test_command_line_fails_on_one_missing_run(tmp_path, bench, file):
     divide_folder(tmp_path)
+    start_folder(tmp_path)
     (tmp_path / file).unlink()
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "divide", str(tmp_path)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench, str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout == ""
 
