@@ -17,7 +17,10 @@ RESOLUTION_GHZ = 0.010
 WIDEN_LIMIT = 3
 CENTRE_GHZ = 4.88
 EN_NS = 5
-STOP_NS = 100
+
+# A point locks when its output divides by the end of a run 55 ns after en, which holds the
+# specification's lock within 50 ns of en and leaves the 20 output cycles that judge it.
+STOP_NS = 60
 
 
 @dataclasses.dataclass(frozen=True)

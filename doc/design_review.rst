@@ -3,7 +3,7 @@ Design review of the div2 plan
 
 The plan was reviewed before design work by readers who had only the
 specification and the plan, and a second reading of the plan added the cases
-D1 to D4. Each finding below held for the plan as it stood and is kept with the
+D1 to D4. A reading of the first cut added E1 to E9, in the second table. Each finding below held for the plan as it stood and is kept with the
 change it caused and the run that covers it. Where that run is not built yet,
 the entry says so and the item is listed in ``signoff/pending``.
 
@@ -68,8 +68,8 @@ the entry says so and the item is listed in ``signoff/pending``.
        53 ns in all.
      - medium
      - Growth rate of at least 3.8e8 /s at 4.88 GHz at every corner.
-     - divide ``settle_ns`` at every corner; crossings not yet run
-       (pending ``crossings``)
+     - divide ``settle_ns`` at every corner; ``make crossings``
+       (doc/corners.md)
    * - R8
      - An ideal ibias source cannot be stopped by the IP, and a next-stage
        load on the IP's supply adds 1.2 mA to its figures.
@@ -84,8 +84,8 @@ the entry says so and the item is listed in ``signoff/pending``.
      - medium
      - Replaced by ibias_switch_missing, which leaves about 50 uA flowing in
        sleep.
-     - not yet covered: the fault is not planted (pending
-       ``fault_ibias_switch_missing``)
+     - signoff faults check: ``ibias_switch_missing`` in
+       ``signoff/div2.toml``, caught by pd_current
    * - R10
      - The CPU count left out the fault reruns and the serial bisection.
      - medium
@@ -97,8 +97,9 @@ the entry says so and the item is listed in ``signoff/pending``.
        a drawn block.
      - not a fault
      - Each drawn block gets its own configuration of kind analog.
-     - not yet covered: no block is drawn (pending ``layout_div2_core``,
-       ``layout_div2_bias``)
+     - ``signoff run signoff/div2_core.toml`` and
+       ``signoff/div2_bias.toml``: drc, lvs, pex, one row each, and the
+       fault ``quad_source_cut``
    * - D1
      - A lock search confined to the model's edge ±40 MHz reports its bound
        when the true edge lies outside, so lock rows and the agreement row pass
@@ -118,8 +119,9 @@ the entry says so and the item is listed in ``signoff/pending``.
        locked, which is taken as the growing phase, with no noise. Both runs'
        settling is held to 50 ns. At tt the low start adds 1.2 ns (wide) and
        2.0 ns (low power), because the growth is fast.
-     - divide ``settle_ns`` of the low-start runs at every corner (row
-       lock_time)
+     - start bench ``settle_ns`` at every corner (row
+       lock_time_low_start); the low-start runs left the divide bench so
+       that its three mismatch samples stay within CI's time
    * - D3
      - Tank switch nodes held weakly at vss follow the swing to -0.4 V and turn
        off units on; held firmly, they make the code do nothing.
@@ -138,3 +140,152 @@ the entry says so and the item is listed in ``signoff/pending``.
        went from 0.46 to 0.30 pF a side.
      - divide ``vg_settle_ns`` and ``gate_settle_ns`` at every corner, rows
        bias_start_vg and bias_start_gates (10 ns)
+
+Review of the first cut
+-----------------------
+
+A later reading of the first cut's netlists, benches and tests, with runs of
+the schematic, found the cases E1 to E9. Figures after a fix come from the run
+named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - E1
+     - The lock test accepted too little. Synthetic runs with the output at
+       fin/4, or with 60 mVpp of feed-through at fin and 5 mV at fin/2, read
+       as locked, and at the tt edges (2.966 and 6.684 GHz wide, 3.858 and
+       6.006 GHz low power) the output was only 79 to 143 mVpp, so the 50 mVpp
+       tank threshold alone decided the edges.
+     - high
+     - Lock is judged on the output's own component at fin/2, taken over each
+       output cycle of two input cycles against the input: exactly one rising
+       output crossing in each of the last 20 cycles and 20 in all, at least
+       50 mVpp of that component in every one of them, less than 10 degrees
+       of phase drift, and the tank above 50 mVpp as before. On the
+       transistors the edges did not move (2.966, 6.684, 3.858 and 6.006 GHz
+       at tt on the schematic of the first cut), because the outputs at those
+       edges are divided: one crossing a cycle and at least 50 mVpp at fin/2.
+       The third harmonic of -6.7 dBc at 2.966 GHz is distortion of a divided
+       output, which the swing row judges in the band.
+     - ``tests/test_measure.py``: output at fin/4, feed-through, a third
+       harmonic that doubles the crossings, an output growing through the
+       threshold; ``tests/test_lock.py``: lock maps with a hole
+   * - E2
+     - The lock search never simulated 4.6, 5.0, 4.78 or 4.98 GHz and assumed
+       one unbroken lock region, so a divider that failed at 4.6 GHz but
+       locked at 3.2 GHz would have passed lock_wide_low.
+     - high
+     - Each search simulates the specification's edge first. Where it does
+       not lock, the edge is searched between it and the band centre. The
+       edge reported is the innermost change from locked to unlocked among
+       every point simulated. The band bench runs 4.6, 4.8, 4.88, 4.967 and
+       5.0 GHz in wide mode and 4.78, 4.8, 4.88, 4.967 and 4.98 GHz in
+       low-power mode, and a run that does not lock gives no swing, which
+       fails the swing row.
+     - ``tests/test_lock.py`` (holes at each specified edge);
+       ``tests/test_measure.py`` (an unlocked band run); band bench, every
+       corner
+   * - E3
+     - Tests passed a wrong program: a drift limit of 3.5 or 90 degrees, a
+       swing threshold of 59 mV, a swing taken over the whole run, lock runs
+       ending at 30 ns and a point() that always returned True all passed. The
+       lock set-up's tank sweep started at 1.6 GHz, above the wide-mode low
+       edge's output (1.48 GHz), and a tank file holding NaN gave a centre of
+       nan with no error.
+     - medium
+     - Each case is pinned by a test. The tank sweep runs from 1.0 to
+       4.0 GHz, which holds half of every frequency that a search can reach,
+       and a sweep with a value that is not finite fails.
+     - ``tests/test_measure.py``: drift of 8 and 12 degrees, 55 and 45 mVpp
+       at fin/2, a spike before the last 20 cycles, one small cycle among
+       them; ``tests/test_lock.py``: point() on a divided and on an
+       undivided run, the deck's 100 ns stop, the sweep's span, a NaN sweep
+   * - E4
+     - The on bank switch of ``div2_tank`` saw 2.02 V from gate to source at
+       fast for as long as the divider ran: its gate sat at vdd behind
+       100 kohm and its nodes dipped to -0.12 V. The tank peaked at 2.527 V at
+       fast and 5.0 GHz.
+     - high
+     - The bank switch gates sit on vg (1.23 to 1.36 V while the divider runs,
+       vdd in power-down) through 20 kohm, so that an on switch keeps margin
+       against the tank's common-mode ripple, which resonates near 10 GHz. The
+       code nodes have 8 um inverters and 100 fF each, the wide-leg switch
+       gate is fed through 20 kohm with ``wide`` decoupled, and the first
+       enable inverter's NMOS is 2 um. The band bench prints ``stress_v``, the
+       largest gate-source, gate-drain or drain-source voltage of every
+       MOSFET over every band run, with the device named, and the project's
+       row device_stress holds it to 1.98 V. The 1 ns after the en edge is
+       printed apart as ``stress_edge_v``, because the enable buffers'
+       Miller feedthrough of the 100 ps en edge takes their outputs past the
+       rails for tens of picoseconds. STRESS_RESULT
+     - band bench at every corner, row device_stress;
+       ``tests/test_stress.py``, ``tests/test_measure.py``
+   * - E5
+     - The lumped coils were not what they stated. Both primary halves
+       coupled to the secondary at 0.6, an effective k of 0.67, and neither
+       coil had winding or substrate capacitance, so the tank centre at fast
+       was 2.556 GHz with code 1, above the output band.
+     - medium
+     - Each primary half couples to the secondary at 0.537, which gives
+       k = 0.600 (M = 2.15 nH). Each coil carries the winding and substrate
+       capacitance of the nearest kit spiral scaled by inductance, with each
+       branch's RC kept, and states its self-resonance (tank coil 4.38 GHz,
+       primary 13.0 GHz, secondary 7.54 GHz) and its Q of 8 as Im(Z)/Re(Z)
+       of the coil alone. The fixed MIM pair went from 8.05 to 5.13 um a
+       side. CENTRE_RESULT
+     - lock bench at every corner (``tank_centre_ghz``, row tank_code_step)
+   * - E6
+     - The bias currents were 5 to 14 % below their stated values, because
+       the legs sat at 0.3 to 0.65 V and the reference diode at 0.86 to
+       0.93 V. At slow the ibias pin sat at 1.18 V and the bench's PMOS mirror
+       delivered 45.6 uA.
+     - medium
+     - A 8.9 kohm poly resistor in the reference's drain puts the reference
+       at 0.49 to 0.52 V, among the legs. The switch's PMOS half is 16 um at
+       L = 0.18 um in a well on ibias, which holds the pin at 1.10 V at slow.
+       Extracted, each leg is within -6 to +3 % of its ratio of the delivered
+       ibias, and the buffer leg 3 to 10 % above it. The simulated currents
+       stand beside the devices, and the pin table gives the ibias pin's
+       range, 0.89 V (fast) to 1.10 V (slow).
+     - ``signoff/div2_bias.toml``, bias bench at tt, slow and fast
+       (extracted), row tail_start
+   * - E7
+     - The input is not matched: in lock the primary presented 25 to 32 plus
+       117 to 126 ohm of reactance at 4.88 GHz, so 71 to 75 % of the
+       available 0 dBm was reflected.
+     - low
+     - The band bench prints the input impedance and return loss at 4.6,
+       4.88 and 5.0 GHz in wide mode and at 4.88 GHz in low-power mode.
+       IMPEDANCE_RESULT The input is left unmatched. On chip the divider
+       hangs on the synthesizer's VCO buffer, which drives a voltage, and the
+       specification's 0 dBm from 50 ohm is met with margin unmatched. A
+       series match would put more power into the secondary, whose source
+       nodes already swing 1.2 Vpp at tt and set M2's margin from triode.
+     - band bench (``zin_re_ohm``, ``zin_im_ohm``, ``return_loss_db``)
+   * - E8
+     - ``make sim`` failed in a fresh clone, because matplotlib was installed
+       only by ``.ci/run`` into ``.venv``.
+     - medium
+     - The Makefile builds ``.venv`` from ``requirements.txt`` for every
+       target that needs it and puts it first on PATH, so the post steps that
+       signoff runs use it too. ``.ci/run`` calls ``make test``.
+     - ``make sim`` and ``make test`` in a fresh clone with an empty HOME
+   * - E9
+     - Comments disagreed with the simulation: M2 was said to stay 0.3 V out
+       of triode at slow in wide mode but came within 0.089 V, and the quad
+       was called balanced while its pairs carried 1.56 and 1.01 mA in lock.
+     - low
+     - The comments in ``ip/div2_core.spice`` give what a schematic run of
+       the present design shows: at slow in wide mode at 4.88 GHz M1 keeps
+       0.30 V and M2 0.07 V from triode (srcn swings 1.23 Vpp, srcp
+       0.79 Vpp), and in lock at tt the cross pair carries 1.42 mA against
+       the diode pair's 1.33 mA.
+     - block runs of the schematic at slow and tt (vds minus vdsat of M1 and
+       M2, pair currents over the last 20 ns), outside CI

@@ -164,5 +164,5 @@ def test_point_reports_what_the_run_shows(tmp_path, monkeypatch, out_ratio, lock
 
     monkeypatch.setattr(lock.simulate, "run", run)
     assert lock.point(LOW, 4.6, 4e-7, tmp_path) is locked
-    assert re.search(r"(?m)^tran \S+ 100n", decks[0])
+    assert re.search(r"(?m)^tran \S+ 60n", decks[0])
     assert "seed_sigma=4e-07" in decks[0]

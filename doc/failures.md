@@ -28,6 +28,65 @@ The larger quad added about 0.11 pF differential to the tank and moved the centr
 ### Tank switch oxide at the fast corner
 With the bank switch's gate on the code pin, an off switch whose nodes ride at vdd plus the tank swing saw 2.39 V from gate to drain at fast. The gates now stay at vdd and the code moves the switch nodes: to vss for an on unit, to vdd for an off unit. With the gate tied straight to vdd, the on switch still reached 2.011 V from gate to source, because the tank couples a 65 mVpp common-mode ripple at twice the output frequency onto the switch nodes. The gate is now fed through 100 kohm so that it follows the ripple (1.993 V). The last 13 mV above 1.98 V is not removed yet.
 
+### Transformer coupling overstated
+Both primary halves coupled to the secondary at 0.6, which made the effective coupling between the whole primary and the secondary 0.67. Each half now couples at 0.537, which gives k = 0.600 (M = 2.15 nH).
+
+### Coils without winding capacitance
+With bare L and R coils the tank centre with code 1 was 2.556 GHz at fast, above the output band. Each coil now carries the winding and substrate capacitance of the nearest kit spiral, scaled by inductance, which moved the centre at tt from 2.433 to 2.128 GHz. The fixed MIM pair went from 8.05 to 5.13 um a side (2.419 GHz at tt, 2.476 GHz at fast).
+
+### Bank switch overstressed with its gate at vdd
+The on switch of the tank bank saw 2.03 V from gate to drain at fast, because its own drop and the tank's common-mode ripple, which resonates near 10 GHz, add to the full supply on its gate. Tracking the ripple through a gate resistor could not remove it. The switch gates now sit on vg through 20 kohm, which leaves the on switch at 1.44 V at fast and raises its on resistance to 118 ohm at slow.
+
+### Switch gates on vg slowed the bias start
+With 100 kohm gate resistors the tank's switch gates cost 0.8 ns of gp/gn settling at slow. 20 kohm resistors and an 8 um xi2p bring the cost down to 0.4 ns.
+
+### Tank code nodes rippled
+Minimum-size code inverters let the switch-node ripple through the 100 kohm resistors move the code nodes by 8 mV, which carried an inverter past 1.98 V at fast. The inverters are 8 um with a 100 fF MIM on each code node. At L = 0.15 um they raised the power-down current at fast to 1.07 uA, so they are L = 0.3 um.
+
+### Wide-leg switch gate rode the tail ripple
+Tied straight to wide, the gate of the wide leg's drain switch coupled the tail's ripple back and carried wide 24 mV above vdd at fast. The gate is now fed through 20 kohm and wide is decoupled by 138 fF.
+
+### enb below vss at the en edge
+When en rises, ibias falls through the switch's PMOS half and pulled enb 93 mV below vss at fast with a 0.5 um xi1n. xi1n is now 2 um.
+
+### Mirror legs short of their ratios
+With the reference diode at 0.86 to 0.93 V and the legs at 0.3 to 0.65 V, every core leg ran 6 to 8 % short of its ratio, and at slow the switch's 8 um PMOS half on a vdd well held the ibias pin at 1.18 V, where the bench's PMOS mirror delivered 45.6 uA. An 8.9 kohm resistor in the reference's drain puts it at 0.49 to 0.52 V, and a 16 um PMOS half in a well on ibias holds the pin at 1.10 V.
+
+### Low-Vt switch leaked
+A low-Vt PMOS in the reference switch raised the power-down current at fast from 0.64 to 1.72 uA. The switch is a standard PMOS of L = 0.18 um, which also leaks less than L = 0.15 um (0.35 uA from ibias at fast).
+
+### A leg written with nf is not its fingers drawn apart
+A leg written as w=52 nf=26 simulates 3.3 % stronger at ss and 2 % weaker at ff than the same 26 fingers as separate devices, as the extraction has them. The currents stated beside the legs are the extraction's.
+
+## Layout
+
+### Implant notches at the ring corners
+Shortened vertical ring bars left notches in the p implant at the corners (psdm.1). The implant is drawn over the full bar.
+
+### Contact cuts at the ring corners
+The ring's sides put their mcon cuts too close at the corners. Each side's cuts stay 0.2 um clear of the corner.
+
+### Poly resistor heads short of their contacts
+The met1 on each resistor head stopped 0.11 um short of its first mcon (met1.4, met1.5). It now extends 0.055 um into the body.
+
+### Folded resistor extracted short
+Magic counts each fold of a poly resistor as one width shorter than its centre line, so the first folded xrw extracted at l = 19.3 um. The legs are 6.565 um, for an extracted l of 20.0 um.
+
+### gn label on its own net
+LVS found the gn label on a separate net, because the gate strip's extension started at a finger contacted on the other side. The extension runs over the whole row.
+
+### Cross pair wired as a diode
+LVS caught the cross pair's drains joined to their own gates' strip, from an inverted drain-side rule. Each island now carries an explicit diode flag.
+
+### Tank wiring at 59 fF
+Full-height met1 on the quad stripes put 59 fF on each tank net. met1 now runs only next to the strip or bus and li carries the rest (37 fF).
+
+### Input-pair buses too narrow
+Over 3 um fingers the input pair's buses could not carry 0.7 mA at 0.65 mA/um. The fingers are 4 um.
+
+### MIM too close to a met3 pad
+xcwide first sat too close to the tail riser's met3 pad (capm.11 in Magic, capm.2b_a in KLayout). It was moved up.
+
 ## Benches
 
 ### A trrandom current source is not noise
@@ -50,3 +109,15 @@ The low-start runs of the divide bench read the seed and tone sizes from vectors
 
 ### Lock search time
 With the first fixed brackets on the specification's edges, a 2 ps step and a 20 ps seed hold, the lock bench took 44 runs and 1529 CPU seconds at tt, because the edges lie far outside the specification's (2.96 to 6.69 GHz in wide mode). The brackets now hold the schematic's tt edges with the tank's corner spread, the step is 5 ps and the seed hold 50 ps: 34 runs and 551 CPU seconds at tt (make cputime), with every edge within 8 MHz of the slower run.
+
+### Crossings counted twice at a cycle boundary
+Counting the output's rising crossings inside each span of two input cycles counted a crossing that falls on a boundary in both spans, so a divided output with its crossing near the input's edge read as not divided. Each output cycle's crossings are now counted over one period centred on the crossing that the component's phase places, and the last 20 cycles are also counted together.
+
+### onoise_total NaN on the extraction
+With the extracted core, the seed sizing's onoise_total came out as NaN at tt while every point of the spectrum was finite, and the band and divide runs stopped on an undefined seed. The tank noise is now the rectangle sum of the spectrum on its even grid, which agrees with onoise_total within 0.04 % on the schematic.
+
+### Extraction slows every run
+The extraction draws every finger as a device, so the whole IP holds 219 MOSFETs against 48 on the schematic, and a 100 ns run at a 5 ps step took 62 CPU seconds. The first whole run on the extraction timed out after 30 minutes on the lock and band benches. Every transient now steps at 10 ps (44 s, with output swing and phase within 0.3 % and 0.7 degrees of the 5 ps run), the band and lock runs are 60 ns, the low-start runs have a bench of their own that runs without mismatch samples, and the lock brackets hold the present edges. A lock run of 60 ns judges lock 55 ns after en, in step with the specification's 50 ns.
+
+### Fault rebuild without the environment
+signoff rebuilds a fault's layout with python3, which finds gdstk only with the project's .venv first on PATH. The Makefile puts it there for every target, and signoff is run through make.
