@@ -67,7 +67,7 @@ JOBS ?= 3
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
 crossings: env
 	@mkdir -p build/crossings; rm -f build/crossings/*.log
-	@for corner in $(CROSSINGS); do for bench in divide band kick sleep; do echo "$$bench $$corner"; done; done \
+	@for corner in $(CROSSINGS); do for bench in divide start band kick sleep; do echo "$$bench $$corner"; done; done \
 	    > build/crossings/runs.txt
 	@echo "lock ss_hot" >> build/crossings/runs.txt; echo "lock ff_cold" >> build/crossings/runs.txt
 	@xargs -P $(JOBS) -L 1 sh -c 'LOCK_JOBS=2 $(SIGNOFF) sim corners/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \

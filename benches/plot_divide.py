@@ -51,7 +51,7 @@ def main(folder, png):
         print(f"{mode}: en at {enable * 1e9:.2f} ns, phase within {measure.SETTLE_DEG:g} deg after "
               f"{settle * 1e9:.2f} ns, tank {lock.tank_vpp * 1e3:.0f} mVpp")
 
-    figure.suptitle(f"div2 divide bench, 0 dBm at 4.88 GHz, schematic, corner {folder.name}", fontsize=10)
+    figure.suptitle(f"div2 divide bench, 0 dBm at 4.88 GHz, extracted core and bias, corner {folder.name} (make sim)", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=55)
     print(f"wrote {png}")

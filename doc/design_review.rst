@@ -224,7 +224,18 @@ named in the last column.
        row device_stress holds it to 1.98 V. The 1 ns after the en edge is
        printed apart as ``stress_edge_v``, because the enable buffers'
        Miller feedthrough of the 100 ps en edge takes their outputs past the
-       rails for tens of picoseconds. STRESS_RESULT
+       rails for tens of picoseconds. On the extracted core and bias the
+       largest voltage outside that window is 1.814 V at tt and 1.633 V at
+       slow. At fast it is 1.993 V on the reference switch's PMOS (xswp)
+       in power-down before en, with vdd on its gate and nref at vss
+       carrying the ripple that the input couples in through the mirror
+       legs. With vdd itself at 1.98 V, no device strung between the two
+       rails stays within 1.98 V under any ripple, so the row is listed as
+       unmet in ``signoff/pending`` with its attempts in
+       ``doc/failures.md``. At the en edge the figure is 2.069 V (xi1p) at
+       fast. The tank peaks at 2.734 V at fast. The plan's bound of
+       vdd + 0.45 V on the tank stood in for the device voltages that the
+       row now measures, so it is no longer kept as an item.
      - band bench at every corner, row device_stress;
        ``tests/test_stress.py``, ``tests/test_measure.py``
    * - E5
@@ -239,7 +250,9 @@ named in the last column.
        branch's RC kept, and states its self-resonance (tank coil 4.38 GHz,
        primary 13.0 GHz, secondary 7.54 GHz) and its Q of 8 as Im(Z)/Re(Z)
        of the coil alone. The fixed MIM pair went from 8.05 to 5.13 um a
-       side. CENTRE_RESULT
+       side. With code 1 the extracted divider's tank centre in wide mode is
+       2.403 GHz at tt, 2.344 GHz at slow and 2.458 GHz at fast, and each
+       code moves it by at least 2.135 %.
      - lock bench at every corner (``tank_centre_ghz``, row tank_code_step)
    * - E6
      - The bias currents were 5 to 14 % below their stated values, because
@@ -263,7 +276,11 @@ named in the last column.
      - low
      - The band bench prints the input impedance and return loss at 4.6,
        4.88 and 5.0 GHz in wide mode and at 4.88 GHz in low-power mode.
-       IMPEDANCE_RESULT The input is left unmatched. On chip the divider
+       With the coils' winding capacitance the input in lock is 140 ohm
+       with 129 to 166 ohm of reactance at 4.6 GHz, 207 to 254 ohm with 31
+       to 95 ohm at 4.88 GHz and 209 to 217 ohm with -17 to +23 ohm at
+       5.0 GHz in wide mode, a return loss of 2.1 to 4.2 dB over both modes
+       and every corner. The input is left unmatched. On chip the divider
        hangs on the synthesizer's VCO buffer, which drives a voltage, and the
        specification's 0 dBm from 50 ohm is met with margin unmatched. A
        series match would put more power into the secondary, whose source

@@ -1,6 +1,6 @@
 # div2
 
-div2 is a regenerative (Miller) divide-by-two on SKY130 for the 4.8 GHz synthesizer of a duty-cycled sensor-node radio. It divides 4.6 to 5.0 GHz at 0 dBm down to 2.3 to 2.5 GHz, locks about 11 ns after enable, and draws well under a microampere when it is off.
+div2 is a regenerative (Miller) divide-by-two on SKY130 for the 4.8 GHz synthesizer of a duty-cycled sensor-node radio. It divides 4.6 to 5.0 GHz at 0 dBm down to 2.3 to 2.5 GHz, locks about 11 ns after enable, and draws half a microampere when it is off.
 
 The input reaches a Gilbert mixer twice. It drives the gates of the input pair through on-chip coupling capacitors, and a transformer whose secondary sits between the source nodes of the two switching pairs steers the tail current directly, without the input pair's bias as a limit. The mixer's LC-loaded IF output feeds its own LO port, so one switching pair is cross-coupled and the other diode-connected, and the input pumps the tank parametrically at twice the output frequency. This is the transformer-injection technique of "A 56.5–72.2 GHz Transformer-Injection Miller Frequency Divider in 0.13 μm CMOS" (Chang, Tan and Hsu), Section II. A mode pin selects a wide-lock bias (2.8 mA tail) or a low-power bias (1.3 mA tail) that stays below self-oscillation, so that the divider runs only on injected power.
 
@@ -18,40 +18,61 @@ The input reaches a Gilbert mixer twice. It drives the gates of the input pair t
 
 ## Results
 
-Every figure below is simulated on the schematic (no block is drawn yet) by `signoff run signoff/div2.toml`, from the bench named, at 0 dBm. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
+The core (div2_core) and its bias (div2_bias) are drawn, and every figure below simulates their extraction, with the tank, buffer and input coupling from their schematics and the coils as lumped models. The figures come from `signoff run signoff/div2.toml` at 0 dBm, from the bench named. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| wide mode, lowest input that locks | at most 4.6 GHz | 2.966 GHz | 2.771 GHz | 3.162 GHz | lock |
-| wide mode, highest input that locks | at least 5.0 GHz | 6.684 GHz | 6.426 GHz | 6.958 GHz | lock |
-| low-power mode, lowest input that locks | at most 4.78 GHz | 3.858 GHz | 3.651 GHz | 4.073 GHz | lock |
-| low-power mode, highest input that locks | at least 4.98 GHz | 6.006 GHz | 5.781 GHz | 6.250 GHz | lock |
-| output swing into the next stage, 4.800 to 4.967 GHz, both modes, least | at least 200 mVpp | 531 mVpp | 593 mVpp | 459 mVpp | band |
-| phase within 5 degrees after en at 4.88 GHz, both modes, worst | at most 50 ns | 10.9 ns | 10.9 ns | 10.5 ns | divide |
-| phase drift over the last 20 output cycles at 4.88 GHz, worst | at most 10 deg | 0.069 deg | 0.069 deg | 0.074 deg | divide |
-| kicked tank 100 ns later, low-power mode, no input, 5 mismatch samples, worst | at most 10 mVpp | 0.57 mVpp | 0.42 mVpp | 0.63 mVpp | kick |
-| power, wide mode | at most 11 mW at tt | 5.62 mW | | | divide |
-| power, low-power mode | at most 4 mW at tt | 3.10 mW | | | divide |
-| power-down current from vdd and ibias | at most 2 uA at fast | | | 0.64 uA | sleep |
+| wide mode, lowest input that locks | at most 4.6 GHz | 2.851 GHz | 2.697 GHz | 2.993 GHz | lock |
+| wide mode, highest input that locks | at least 5.0 GHz | 6.584 GHz | 6.499 GHz | 6.661 GHz | lock |
+| low-power mode, lowest input that locks | at most 4.78 GHz | 3.724 GHz | 3.592 GHz | 3.867 GHz | lock |
+| low-power mode, highest input that locks | at least 4.98 GHz | 5.984 GHz | 5.871 GHz | 6.089 GHz | lock |
+| output swing, 4.6 to 5.0 GHz wide and 4.78 to 4.98 GHz low power, least | at least 200 mVpp | 603 mVpp | 666 mVpp | 533 mVpp | band |
+| phase within 5 degrees after en at 4.88 GHz, both modes, 3 mismatch samples, worst | at most 50 ns | 10.9 ns | 10.5 ns | 10.5 ns | divide |
+| phase drift over the last 20 output cycles at 4.88 GHz, worst | at most 10 deg | 0.31 deg | 0.45 deg | 0.32 deg | divide |
+| kicked tank 100 ns later, low-power mode, no input, 5 mismatch samples, worst | at most 10 mVpp | 0.48 mVpp | 0.47 mVpp | 0.58 mVpp | kick |
+| power, wide mode | at most 11 mW at tt | 6.03 mW | | | divide |
+| power, low-power mode | at most 4 mW at tt | 3.35 mW | | | divide |
+| power-down current from vdd and ibias | at most 2 uA at fast | | | 0.50 uA | sleep |
 | model's lock edges against the transistors' | at most 50 MHz | not measured: no model yet | | | lock |
 | output phase noise at 1 MHz against the input's minus 6 dB (stretch) | within 1 dB | not measured: no model yet | | | noise |
 
-The project adds three rows of its own, from the review of the plan in [doc/design_review.rst](doc/design_review.rst). vg comes within 20 mV of its final value 5.8 to 6.8 ns after en and gp/gn 6.1 to 8.9 ns after en, both against 10 ns (divide bench). Each tank code moves the centre by at least 2.28 % (lock bench, fast), against 1 %.
+The project adds rows of its own, from the reviews in [doc/design_review.rst](doc/design_review.rst), with the same corners and netlists.
 
-The divide bench also starts each mode from a tone of 2 % of the tank's kT/C amplitude, placed at the phase at which the noise run locked, with no noise. Those runs settle in 7.2 ns (wide) and 10.9 ns (low power) at tt, and both are held to the 50 ns row. The tank centre with code 1 (tune1 low, tune0 high) is 2.433 GHz at the output in wide mode at tt, 2.329 GHz at slow and 2.539 GHz at fast (lock bench). The highest tank voltage is 2.514 V at fast (band bench), 0.53 V above vdd, which is more than the 0.45 V that the plan allows, and it is listed below.
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| phase within 5 degrees after en from a low start (2 % of kT/C in the growing phase), both modes | at most 50 ns | 11.7 ns | 11.7 ns | 11.3 ns | start |
+| vg within 20 mV after en | at most 10 ns | 6.0 ns | 6.6 ns | 5.0 ns | divide |
+| gp and gn within 20 mV after en | at most 10 ns | 7.8 ns | 8.9 ns | 5.9 ns | divide |
+| smallest move of the tank centre between codes | at least 1 % | 2.37 % | 2.59 % | 2.14 % | lock |
+| largest voltage across any two terminals of any MOSFET, outside the 1 ns after en | at most 1.98 V | 1.814 V | 1.633 V | 1.993 V, not met | band |
+| core capacitance on each tank node at 2.44 GHz (div2_core alone) | at most 440 fF | 421.7 fF | 432.9 fF | 413.3 fF | core |
+| core tail within 5 % after en, both modes (div2_bias alone) | at most 10 ns | 7.96 ns | 7.66 ns | 8.01 ns | bias |
+
+The last two rows come from `signoff run signoff/div2_core.toml` and `signoff run signoff/div2_bias.toml`, which also run DRC, LVS and the extraction of each block. The tank centre with code 1 (tune1 low, tune0 high) is 2.403 GHz at the output in wide mode at tt, 2.344 GHz at slow and 2.458 GHz at fast (lock bench). In lock the input presents 140 to 400 ohm, a return loss of 2.1 to 4.2 dB (band bench), and it is left unmatched for the reason in the review's case E7. The tank peaks at 2.734 V at fast, and the enable logic's outputs pass the rails in the 1 ns after the en edge, up to 2.069 V across a device at fast (band bench, `stress_edge_v`).
+
+The crossings of the supply, temperature and process ranges and a fixed-seed mismatch run are recorded in [doc/corners.md](doc/corners.md). The layouts are described in [doc/layout.md](doc/layout.md).
 
 ![Enable to lock at tt, from make sim](doc/divide_tt.png)
 
 ## Use
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges the project and is not part of it. Only a last line of SIGNOFF PASS means that the design is signed off. Today the run ends in SIGNOFF OPEN, because the items in [signoff/pending](signoff/pending) are not done yet.
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges the project and is not part of it. Only a last line of SIGNOFF PASS means that the design is signed off. Today the run on signoff/div2.toml ends in SIGNOFF OPEN, because the items in [signoff/pending](signoff/pending) are not done yet.
 
 ```
 make sim     # the divider at tt: prints its figures and writes build/divide_tt.png
-make test    # what CI runs: pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make test    # what CI runs: the layouts, pytest, signoff run on every configuration in signoff/, signoff/pending
 ```
 
-`.ci/run` installs the pinned Python packages of `requirements.txt` into `.venv` and calls `make test`. `make tables` redraws the gm/ID and inverter-delay tables that the blocks are sized from (doc/tables.png), and `make cputime` times every bench at every corner.
+Both commands build `.venv` from the pinned packages of `requirements.txt` on first use, and put it first on PATH, so that signoff's measurement steps run in it too. `.ci/run` checks the machine's tools and calls `make test`.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws div2_core and div2_bias into build/layout |
+| `make pictures` | redraws the layout pictures in doc/ |
+| `make tables` | redraws the gm/ID and inverter-delay tables that the blocks are sized from (doc/tables.png) |
+| `make crossings` | runs the shortest benches at the crossings of the corners, outside CI (corners/crossings.toml) |
+| `make mismatch` | runs the divide and band benches with 10 fixed-seed mismatch samples and the lock bench with 3, at tt, outside CI |
+| `make cputime` | times every bench at every corner |
 
 ## Pins
 
@@ -59,7 +80,7 @@ make test    # what CI runs: pytest, then signoff run on every configuration in 
 |---|---|---|
 | rfp, rfn | input | 4.6 to 5.0 GHz differential input at the transformer primary, 0 V DC, no external coupling |
 | outp, outn | output | 2.3 to 2.5 GHz CML output, about vdd - 0.12 V DC, for a differential pair |
-| ibias | input | 50 uA reference current sunk by the IP, from a PMOS mirror output on vdd |
+| ibias | input | 50 uA reference current sunk by the IP, from a PMOS mirror output on vdd; the pin sits at 0.89 V (fast) to 1.10 V (slow), 0.96 V at tt |
 | en | input | high runs the divider, low powers it down |
 | mode | input | high selects wide mode, low selects low-power mode; change it only with en low |
 | tune1, tune0 | input | tank code, static; code 1 (tune1 low, tune0 high) serves both modes at every corner |
@@ -67,27 +88,24 @@ make test    # what CI runs: pytest, then signoff run on every configuration in 
 
 ## Blocks
 
-| block | file | contents |
-|---|---|---|
-| div2_core | ip/div2_core.spice | input pair M1/M2, cross pair M3/M4 on srcp, diode pair M5/M6 on srcn, dummies |
-| div2_bias | ip/div2_bias.spice | reference diode behind a transmission-gate power-down switch, low-power, wide and buffer tail legs, vg replica, enable and mode logic |
-| div2_couple | ip/div2_couple.spice | 0.3 pF MIM coupling to the input-pair gates, 3.4 kohm poly resistors from vg |
-| div2_tank | ip/div2_tank.spice | fixed MIM pair and a 2-bit MIM-switch-MIM bank whose switch nodes go to vdd when off |
-| div2_buf | ip/div2_buf.spice | CML pair with 600 ohm poly loads on a 0.4 mA tail |
-| div2_coil | ip/div2_coil.spice | lumped 8 nH center-tapped tank coil, Q = 8 at 2.44 GHz, not drawn |
-| div2_xfmr | ip/div2_xfmr.spice | lumped transformer, 2.56 nH primary, 5 nH secondary, k = 0.6, Q = 8 at 4.88 GHz, not drawn |
+| block | file | contents | view in the results |
+|---|---|---|---|
+| div2_core | ip/div2_core.spice | input pair M1/M2, cross pair M3/M4 on srcp, diode pair M5/M6 on srcn, dummies | extracted from layout/draw.py |
+| div2_bias | ip/div2_bias.spice | reference behind a transmission-gate power-down switch, low-power, wide and buffer tail legs, vg replica, enable and mode logic | extracted from layout/draw.py |
+| div2_couple | ip/div2_couple.spice | 0.3 pF MIM coupling to the input-pair gates, 3.4 kohm poly resistors from vg | schematic |
+| div2_tank | ip/div2_tank.spice | fixed MIM pair and a 2-bit MIM-switch-MIM bank, switch gates on vg, switch nodes at vdd when off | schematic |
+| div2_buf | ip/div2_buf.spice | CML pair with 600 ohm poly loads on a 0.4 mA tail | schematic |
+| div2_coil | ip/div2_coil.spice | lumped 8 nH center-tapped tank coil, Q = 8 at 2.44 GHz, self-resonant at 4.38 GHz, not drawn | lumped model |
+| div2_xfmr | ip/div2_xfmr.spice | lumped transformer, 2.56 nH primary, 5 nH secondary, k = 0.6, Q = 8 at 4.88 GHz, not drawn | lumped model |
 
-ip/div2.spice instantiates the blocks with the estimated wire loads, grouped by block. The benches (benches/) drive every run from a balanced 50 ohm source, feed ibias from a kit PMOS mirror, load the output with a copy of the next stage's input pair on its own supply, and put a seeded noise current of the tank's kT/C on the tank from en onward. benches/measure.py measures phase, drift, settling and swing for every bench.
+ip/div2.spice instantiates the blocks with the estimated wire loads of the blocks that are not drawn and of the routing between blocks and to the coils. The benches (benches/) drive every run from a balanced 50 ohm source, feed ibias from a kit PMOS mirror, load the output with a copy of the next stage's input pair on its own supply, and put a seeded noise current of the tank's kT/C on the tank from en onward. benches/measure.py judges lock on the output's own component at half the input and measures phase, drift, settling, swing, input impedance and device stress for every bench.
 
 ## Open items
 
 Each is listed in signoff/pending with its reason.
 
-- The model of lock range, lock time and phase noise is not written, so the model agreement row and the stretch phase-noise row have no figure, and the lock search starts from fixed brackets.
-- div2_core and div2_bias are not drawn, so no row is met on extracted transistors yet.
-- The planted faults secondary_reversed, ibias_switch_missing and quad_source_cut are not built. Block runs show that reversing the secondary moves the pump by only 0 to 11 % at 0 dBm, because the quad's steering saturates, so that fault needs a figure that sees it.
-- The crossings of the corners have not been run as a recorded set.
-- In wide mode at fast the tank reaches 2.514 V, above the plan's vdd + 0.45 V, and the on bank switch sees 1.993 V from gate to source, 13 mV above 1.98 V. Neither is a row of the specification; both are noted here for the layout and the next issue.
+- The model of lock range, lock time and phase noise is not written, so the model agreement row and the stretch phase-noise row have no figure, the lock search starts from fixed brackets, and the circuit fault that must move a figure of the model is not planted.
+- The device stress row reads 1.993 V at fast, 13 mV over its limit, on the reference switch in power-down, and the enable logic passes the rails at the en edge.
 
 ## Run time
 

@@ -121,3 +121,13 @@ The extraction draws every finger as a device, so the whole IP holds 219 MOSFETs
 
 ### Fault rebuild without the environment
 signoff rebuilds a fault's layout with python3, which finds gdstk only with the project's .venv first on PATH. The Makefile puts it there for every target, and signoff is run through make.
+
+## Device stress row
+
+The project's row device_stress holds every MOSFET within 1.98 V from gate to source, gate to drain and drain to source. It is not met yet, and these are its attempts.
+
+1. The bank switch gates moved from vdd to vg through 20 kohm (see above). The on switch went from 2.03 V to 1.44 V at fast, and the worst device became the enable logic (2.073 V at the en edge, schematic, band bench at fast).
+2. The code nodes got 8 um inverters with 100 fF, the wide-leg switch gate an RC from wide, and xi1n 2 um. In block runs of the schematic the worst device while the divider runs fell to 1.9805 V (xi1p, 0.5 mV of ripple on enb).
+3. The band bench prints the 1 ns after the en edge apart, where the enable buffers' Miller feedthrough of the 100 ps edge lasts tens of picoseconds. On the extracted core and bias the rest reads 1.814 V at tt, 1.633 V at slow and 1.993 V at fast, where the reference switch's PMOS has vdd on its gate in power-down while nref at vss carries the ripple that the input couples in through the mirror legs.
+
+At the fast corner vdd itself is 1.98 V, so a device between a node held at vdd and one held at vss exceeds the limit by whatever ripple either node carries. A stronger pull-down on nref shrinks the excess but cannot remove it.

@@ -56,7 +56,7 @@ The turned lower row puts the four quad devices on one common centroid. tests/te
 
 ### Extracted wiring
 
-Magic's extraction in `signoff run signoff/div2_core.toml` (capacitance only) gives 121.1 fF of wiring in all. The table gives each net's total, every coupling to another net included, against the wire loads that ip/div2.spice estimates for this block.
+Magic's extraction in `signoff run signoff/div2_core.toml` (capacitance only) gives 121.1 fF of wiring in all. The table gives each net's total, every coupling to another net included, against the wire loads that ip/div2.spice estimated for this block before it was drawn. The divider's benches now simulate the extraction in their place.
 
 | net | extracted (fF) | estimate (fF) |
 |---|---:|---:|
@@ -130,7 +130,7 @@ Every active gate is contacted below the row, on one li and met1 line that is nr
 
 ### Extracted wiring
 
-Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gives 182.2 fF of wiring in all. The table gives each net's total as for the core. ip/div2.spice estimates wire loads only for vg and btail.
+Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gives 182.2 fF of wiring in all. The table gives each net's total as for the core. Before the block was drawn, ip/div2.spice estimated wire loads only for vg and btail.
 
 | net | extracted (fF) | estimate (fF) |
 |---|---:|---:|
@@ -154,7 +154,7 @@ Magic's extraction in `signoff run signoff/div2_bias.toml` (capacitance only) gi
 | nx | 3.2 | |
 | nrd | 1.7 | |
 
-Note that the bias's 43.2 fF on tail come on top of the core's 28.0 fF, and the top level's estimate of 15 fF on tail covers the core only.
+Note that the bias's 43.2 fF on tail come on top of the core's 28.0 fF, where the top level's estimate was 15 fF for the core alone.
 
 ### Tail start row
 
@@ -181,8 +181,10 @@ signoff sim signoff/div2_core.toml core --corner tt --schematic
 .venv/bin/python -m pytest -q tests/test_draw.py
 ```
 
-`python3 layout/draw.py OUT` writes both GDS files to the folder OUT (default build/layout). `layout/picture.py GDS PNG` renders either file with the kit's layer colours, 600 pixels wide by default. The lock check of `signoff run` passes only where ../shared exists beside the project.
+`python3 layout/draw.py OUT` writes both GDS files to the folder OUT (default build/layout). `layout/picture.py GDS PNG` renders either file with the kit's layer colours, 600 pixels wide by default. The lock check of `signoff run` compares the locked files with ../shared/lock where that folder exists beside the project.
 
-## Planted fault
+## Planted faults
 
 tests/faults/quad_source_cut.patch leaves out the via from the first source stripe of the upper cross-pair island to its srcp bus. That stripe serves only the first M3 finger, whose source then floats. `signoff run signoff/div2_core.toml` applies the patch to a copy of the project, redraws the GDS there with `python3 layout/draw.py build/layout`, and expects LVS to fail.
+
+tests/faults/ibias_switch_missing.patch leaves the reference's power-down switch (xswn and xswp) out of div2_bias, in the schematic and in the drawing alike, so that the extraction still matches its schematic. `signoff run signoff/div2.toml` redraws the GDS in its copy and expects the row pd_current to fail on the sleep bench at fast (52 uA in a `signoff sim` of the patched copy).
