@@ -106,6 +106,7 @@ Each is listed in signoff/pending with its reason.
 
 - The model of lock range, lock time and phase noise is not written, so the model agreement row and the stretch phase-noise row have no figure, the lock search starts from fixed brackets, and the circuit fault that must move a figure of the model is not planted.
 - The device stress row reads 1.993 V at fast, 13 mV over its limit, on the reference switch in power-down, and the enable logic passes the rails at the en edge.
+- At the crossings, outside CI, gp and gn settle 11.99 ns after en at ff, 1.98 V, 85 C with high R and C (limit 10 ns), and the device stress row reads 1.992 and 1.994 V at the two ff crossings on 1.98 V (doc/corners.md).
 
 ## Run time
 
