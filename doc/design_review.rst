@@ -293,7 +293,10 @@ named in the last column.
      - The Makefile builds ``.venv`` from ``requirements.txt`` for every
        target that needs it and puts it first on PATH, so the post steps that
        signoff runs use it too. ``.ci/run`` calls ``make test``.
-     - ``make sim`` and ``make test`` in a fresh clone with an empty HOME
+     - ``make sim`` in a fresh clone with an empty HOME and a bare PATH:
+       built ``.venv``, drew both blocks, ran the divide bench and wrote
+       the plot in 287 s (doc/divide_tt.png); ``make test`` runs through
+       ``.ci/run`` on a fresh clone with an empty HOME (README, Run time)
    * - E9
      - Comments disagreed with the simulation: M2 was said to stay 0.3 V out
        of triode at slow in wide mode but came within 0.089 V, and the quad
