@@ -7,8 +7,11 @@
 xcp rfp gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcn rfn gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* gate bias from vg, 3.4 kohm for 1.1 ns settling against the coupling
-xrp vg gp vss sky130_fd_pr__res_high_po_0p35 l=2.5
-xrn vg gn vss sky130_fd_pr__res_high_po_0p35 l=2.5
+* gate bias from vg, 2.2 kohm at tt
+* At ff, 1.98 V, 85 C with high R and C, 3.4 kohm left gp and gn settling 12.0 ns
+* after en; 2.2 kohm gives 9.5 ns. Against the 109 ohm of a coupling MIM at
+* 4.88 GHz it still shunts little: the band's swing moved by under 1 mV.
+xrp vg gp vss sky130_fd_pr__res_high_po_0p35 l=1.25
+xrn vg gn vss sky130_fd_pr__res_high_po_0p35 l=1.25
 
 .ends div2_couple
