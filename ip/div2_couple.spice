@@ -7,11 +7,12 @@
 xcp rfp gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcn rfn gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* gate bias from vg, 2.2 kohm at tt
+* gate bias from vg, 1.76 kohm at tt
 * At ff, 1.98 V, 85 C with high R and C, 3.4 kohm left gp and gn settling 12.0 ns
-* after en; 2.2 kohm gives 9.5 ns. Against the 109 ohm of a coupling MIM at
-* 4.88 GHz it still shunts little: the band's swing moved by under 1 mV.
-xrp vg gp vss sky130_fd_pr__res_high_po_0p35 l=1.25
-xrn vg gn vss sky130_fd_pr__res_high_po_0p35 l=1.25
+* after en, and 2.2 kohm 10.3 ns in a mismatch sample; 1.76 kohm gives 8.8 ns
+* (9.2 ns with mismatch). Beside the 109 ohm of a coupling MIM at 4.88 GHz it
+* still shunts little: the band's least swing moved by under 1 mV.
+xrp vg gp vss sky130_fd_pr__res_high_po_0p35 l=0.8
+xrn vg gn vss sky130_fd_pr__res_high_po_0p35 l=0.8
 
 .ends div2_couple

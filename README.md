@@ -92,7 +92,7 @@ Both commands build `.venv` from the pinned packages of `requirements.txt` on fi
 |---|---|---|---|
 | div2_core | ip/div2_core.spice | input pair M1/M2, cross pair M3/M4 on srcp, diode pair M5/M6 on srcn, dummies | extracted from layout/draw.py |
 | div2_bias | ip/div2_bias.spice | reference behind a transmission-gate power-down switch, low-power, wide and buffer tail legs, vg replica, enable and mode logic | extracted from layout/draw.py |
-| div2_couple | ip/div2_couple.spice | 0.3 pF MIM coupling to the input-pair gates, 2.2 kohm poly resistors from vg | schematic |
+| div2_couple | ip/div2_couple.spice | 0.3 pF MIM coupling to the input-pair gates, 1.76 kohm poly resistors from vg | schematic |
 | div2_tank | ip/div2_tank.spice | fixed MIM pair and a 2-bit MIM-switch-MIM bank, switch gates on vg, switch nodes at vdd when off | schematic |
 | div2_buf | ip/div2_buf.spice | CML pair with 600 ohm poly loads on a 0.4 mA tail | schematic |
 | div2_coil | ip/div2_coil.spice | lumped 8 nH center-tapped tank coil, Q = 8 at 2.44 GHz, self-resonant at 4.38 GHz, not drawn | lumped model |

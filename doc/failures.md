@@ -41,7 +41,7 @@ The on switch of the tank bank saw 2.03 V from gate to drain at fast, because it
 With 100 kohm gate resistors the tank's switch gates cost 0.8 ns of gp/gn settling at slow. 20 kohm resistors and an 8 um xi2p bring the cost down to 0.4 ns.
 
 ### Gate feed resistors slowed the start at a crossing
-At ff, 1.98 V, 85 C with high R and C (the crossing ff_hot_high_rc of `make crossings`), gp and gn settled 11.99 ns after en against the 10 ns bias-start limit, with vg at 9.25 ns. The 3.4 kohm resistors from vg to the gates, high at that corner, held the gates behind vg. At 2.2 kohm (l = 1.25 um) they settle in 9.47 ns there (vg 8.30 ns; one divide run without samples), and in 5.97, 6.76 and 4.91 ns at tt, slow and fast, while the band's least swing moved by under 1 mV at slow and fast.
+At ff, 1.98 V, 85 C with high R and C (the crossing ff_hot_high_rc of `make crossings`), gp and gn settled 11.99 ns after en against the 10 ns bias-start limit, with vg at 9.25 ns. The 3.4 kohm resistors from vg to the gates, high at that corner, held the gates behind vg. At 2.2 kohm (l = 1.25 um) the nominal run settled in 9.47 ns there, but one of the 3 mismatch samples took 10.25 ns. At 1.76 kohm (l = 0.8 um) they settle in 8.84 ns there, 9.25 ns in the worst sample (divide bench with samples, corners/crossings.toml), and in 5.54 ns at tt, while the band's least swing moved by under 1 mV at slow and fast and the lock edges at slow did not move.
 
 ### Tank code nodes rippled
 Minimum-size code inverters let the switch-node ripple through the 100 kohm resistors move the code nodes by 8 mV, which carried an inverter past 1.98 V at fast. The inverters are 8 um with a 100 fF MIM on each code node. At L = 0.15 um they raised the power-down current at fast to 1.07 uA, so they are L = 0.3 um.
