@@ -76,9 +76,11 @@ crossings: env
 	    | tee build/crossings/summary.md
 
 # fixed-seed mismatch at tt, outside CI
+# One bench at a time: signoff runs a bench's samples side by side, and the lock
+# runs beside the band's samples ran past the 30 minutes that a run may take.
 mismatch: env
 	@mkdir -p build/mismatch; rm -f build/mismatch/*.log
-	@printf '%s\n' "divide 10" "band 10" "lock 3" | xargs -P $(JOBS) -L 1 sh -c \
+	@printf '%s\n' "divide 10" "band 10" "lock 3" | xargs -P 1 -L 1 sh -c \
 	    'LOCK_JOBS=2 $(SIGNOFF) sim signoff/div2.toml $$0 --corner tt --samples $$1 --out build/mismatch/$$0 \
 	    > build/mismatch/$$0.log 2>&1; echo "$$0 done"'
 	$(PYTHON) benches/corners.py build/mismatch/divide.log build/mismatch/band.log build/mismatch/lock.log \

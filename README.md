@@ -106,19 +106,20 @@ Each is listed in signoff/pending with its reason.
 
 - The model of lock range, lock time and phase noise is not written, so the model agreement row and the stretch phase-noise row have no figure, the lock search starts from fixed brackets, and the circuit fault that must move a figure of the model is not planted.
 - The device stress row reads 1.993 V at fast, 13 mV over its limit, on the reference switch in power-down, and the enable logic passes the rails at the en edge.
-- At the crossings, outside CI, gp and gn settle 11.99 ns after en at ff, 1.98 V, 85 C with high R and C (limit 10 ns), and the device stress row reads 1.992 and 1.994 V at the two ff crossings on 1.98 V (doc/corners.md).
+- At the crossings, outside CI, the device stress row reads 1.992 and 1.994 V at the two ff crossings on 1.98 V (doc/corners.md).
 
 ## Run time
 
-CPU seconds of each bench at each corner, from `make cputime` on this 8-core machine (one `signoff sim` of each bench at each corner, user plus system time):
+CPU seconds of each bench at each corner, from `make cputime` on this 8-core machine (one `signoff sim` of each bench at each corner, with the mismatch samples that its rows ask for, user plus system time of signoff and every ngspice run under it):
 
 | bench | tt | slow | fast |
 |---|---:|---:|---:|
-| divide | 53 | 58 | 54 |
-| band | 83 | 89 | 80 |
-| lock | 551 | 545 | 556 |
-| kick (5 samples) | 71 | 70 | 69 |
-| sleep | 3 | 3 | 3 |
+| divide (nominal and 3 samples) | 517 | 528 | 514 |
+| start | 151 | 146 | 150 |
+| band | 304 | 318 | 290 |
+| lock | 1826 | 1861 | 1822 |
+| kick (nominal and 5 samples) | 241 | 278 | 278 |
+| sleep | 7 | 7 | 7 |
 | noise | 3 | 3 | 3 |
 
-That is 2297 CPU seconds in all, of which the lock search takes 72 %. A whole `.ci/run` on a fresh clone with an empty HOME took 406 s of wall time on this machine: 32 s to install the Python packages, 48 s of pytest and 323 s for the spec check of `signoff run`.
+That is 9255 CPU seconds in all, of which the lock search takes 60 %. The layout checks and extractions of `signoff run signoff/div2_core.toml` and `signoff/div2_bias.toml` are not in this table. CI_WALL_TIME

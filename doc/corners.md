@@ -20,74 +20,74 @@ They are written in corners/crossings.toml, which includes signoff/div2.toml and
 
 ## Crossings
 
-Command: `make crossings JOBS=4` (3217 s of wall time on the 8-core machine). It runs the divide, start, band, kick and sleep benches at all five crossings and the lock bench at ss_hot and ff_cold, and writes build/crossings/summary.md through benches/corners.py. Rows whose bench has samples (lock_time, kick_decay) ran their mismatch samples at each crossing too; the figures below include them.
+Command: `make crossings JOBS=4` (2670 s of wall time on the 8-core machine, beside a `make cputime`). It runs the divide, start, band, kick and sleep benches at all five crossings and the lock bench at ss_hot and ff_cold, and writes build/crossings/summary.md through benches/corners.py. The divide and kick benches ran their mismatch samples at each crossing too (3 and 5, for the rows lock_time and kick_decay); each figure below is the worst of the nominal run and those samples.
 
 | row (limit) | ss_hot | ff_cold | ff_hot_low_supply | ss_cold_low_rc | ff_hot_high_rc |
 |---|---:|---:|---:|---:|---:|
-| function, drift (max 10 deg) | 0.45 | 0.33 | 0.32 | 0.21 | 0.39 |
-| lock_time (max 50 ns) | 11.33 | 9.28 | 11.33 | 10.51 | 10.51 |
+| function, drift (max 10 deg) | 0.44 | 0.33 | 0.32 | 0.21 | 0.38 |
+| lock_time (max 50 ns) | 11.74 | 9.28 | 11.74 | 10.92 | 10.51 |
 | lock_time_low_start (max 50 ns) | 12.97 | 10.10 | 12.15 | 11.33 | 11.33 |
-| bias_start_vg (max 10 ns) | 7.03 | 4.82 | 4.48 | 4.11 | 9.25 |
-| bias_start_gates (max 10 ns) | 9.35 | 5.70 | 5.20 | 4.59 | **11.99 (missed)** |
-| swing, lowest of the band (min 200 mVpp) | 681.8 | 511.0 | 503.7 | 494.9 | 707.1 |
+| bias_start_vg (max 10 ns) | 6.17 | 4.17 | 3.94 | 3.80 | 8.01 |
+| bias_start_gates (max 10 ns) | 6.93 | 4.53 | 4.24 | 3.97 | 9.25 |
+| swing, least over the band (min 200 mVpp) | 681.6 | 510.7 | 503.2 | 494.0 | 707.0 |
 | device_stress (max 1.98 V) | 1.632 | **1.992 (missed)** | 1.633 | 1.633 | **1.994 (missed)** |
-| tank peak (V, no row) | 2.496 | 2.779 | 2.354 | 2.466 | 2.773 |
-| return loss at 4.6 to 5.0 GHz (dB, no row) | 2.36 to 4.58 | 2.18 to 3.53 | 2.32 to 4.23 | 2.22 to 3.36 | 2.29 to 4.88 |
+| tank peak (V, no row) | 2.493 | 2.774 | 2.349 | 2.463 | 2.772 |
+| return loss at 4.6 to 5.0 GHz (dB, no row) | 2.44 to 4.65 | 2.27 to 3.60 | 2.40 to 4.29 | 2.32 to 3.44 | 2.36 to 4.94 |
 | kick_decay, 5 samples (max 10 mVpp) | 0.566 | 0.480 | 0.566 | 0.431 | 0.568 |
 | pd_current (max 2 uA) | 0.0046 | 0.0009 | 0.243 | 0.0003 | 0.497 |
-| power, wide mode (mW, row at tt only) | 5.10 | 6.95 | 5.27 | 4.96 | 7.19 |
-| power, low-power mode (mW, row at tt only) | 2.86 | 3.88 | 2.94 | 2.76 | 3.99 |
+| power, wide mode, nominal (mW, row at tt only) | 5.10 | 6.95 | 5.27 | 4.96 | 7.19 |
+| power, low-power mode, nominal (mW, row at tt only) | 2.86 | 3.88 | 2.94 | 2.76 | 3.99 |
 
 The lock bench, with the edges that it brackets (GHz) and the step of one tank code:
 
 | crossing | wide low (max 4.6) | wide high (min 5.0) | low-power low (max 4.78) | low-power high (min 4.98) | code step (min 1 %) |
 |---|---:|---:|---:|---:|---:|
 | ss_hot | 3.114 | 6.197 | 3.847 | 5.674 | 2.601 |
-| ff_cold | 2.418 | 5.909 | 3.495 | 6.363 | 2.126 |
+| ff_cold | 2.423 | 5.909 | 3.501 | 6.363 | 2.126 |
 
 The lock bench was not run at the other three crossings. model_agreement reads "not measured" at both, because the model is not written yet (signoff/pending).
 
-The power rows are set at the typical corner only. The mismatch samples at the crossings ran 2 to 4 % above the nominal run in both modes (low-power mode 4.13 mW at ff_hot_high_rc with mismatch against 3.99 mW without); at tt the samples straddle the nominal figure (next section). No row judges power at a crossing.
+The power rows are set at the typical corner only. The mismatch samples at the crossings ran 2 to 4 % above the nominal run in both modes (low-power mode 4.13 mW at ff_hot_high_rc in the samples against 3.99 mW nominal); at tt the samples straddle the nominal figure (next section). No row judges power at a crossing.
 
 ### Misses
 
-bias_start_gates at ff_hot_high_rc: gp and gn settle 11.99 ns after en (12.06 ns in the worst mismatch sample), against 10 ns. vg itself settles in 9.25 ns there (9.61 ns with mismatch). The replica discharges vg, the coupling MIMs and the gates through its poly drop resistor, and at this crossing the poly is high, the MIMs are high and the M1 copy is hot: the RC of the start is about 1.5 times that at tt. Shortening the gates' 3.4 kohm feed resistors would recover about 1 ns of the 2 ns, and the rest lies in the drawn bias (the replica's resistors and vg's MIM). It is not mended; it stands in signoff/pending as crossing_bias_start_gates with its figure.
+device_stress at ff_cold and ff_hot_high_rc: 1.992 and 1.994 V, against 1.98 V, on xbias.xswp from gate to source in power-down before en, the same device and cause as the 1.993 V at fast that signoff/pending lists under div2:spec:device_stress (a 1.98 V supply leaves no room for the ripple that the input couples onto nref). It stands in signoff/pending as crossing_device_stress.
 
-device_stress at ff_cold and ff_hot_high_rc: 1.992 and 1.994 V, against 1.98 V, on xbias.xswp from gate to source in power-down before en, the same device and cause as the 1.993 V at fast that signoff/pending already lists (a 1.98 V supply leaves no room for the ripple that the input couples onto nref). It stands in signoff/pending as crossing_device_stress.
+bias_start_gates at ff_hot_high_rc, mended: the first `make crossings` on this design found gp and gn settling 11.99 ns after en there (12.06 ns in the worst sample), with vg at 9.25 ns. The 3.4 kohm poly resistors that feed the gates from vg are high at this crossing and held the gates behind vg. div2_couple now feeds them through 1.76 kohm, which gives the 9.25 ns above (doc/failures.md, "Gate feed resistors slowed the start at a crossing"). The case stays a row: corners/crossings.toml keeps the crossing and bias_start_gates is judged there by every `make crossings`. Every figure in this page comes from the runs after that change.
 
 Every other row holds at every crossing that ran it.
 
 ## Mismatch at tt
 
-Command: `make mismatch JOBS=2`: the divide and band benches with 10 fixed-seed samples and the lock bench with 3 at tt. It writes build/mismatch/summary.md. The summary's mismatch figures are over the samples alone; the nominal run is given beside them.
+Command: `make mismatch JOBS=1` (1570 s of wall time): the divide and band benches with 10 fixed-seed samples and the lock bench with 3 at tt. It writes build/mismatch/summary.md. The summary's mismatch figures are over the samples alone; the nominal run is given beside them.
 
 | figure | nominal | 10 samples | sigma |
 |---|---:|---:|---:|
 | drift (deg) | 0.31 | 0.17 to 0.33 | 0.070 |
-| lock time (ns) | 11.33 | 6.41 to 11.33 | 1.87 |
-| vg settle (ns) | 5.96 | 5.61 to 6.11 | 0.13 |
-| gate settle (ns) | 7.84 | 7.04 to 8.01 | 0.30 |
-| power, wide mode (mW) | 6.03 | 5.55 to 6.32 | 0.23 |
+| lock time (ns) | 11.33 | 6.82 to 11.33 | 1.88 |
+| vg settle (ns) | 5.07 | 4.79 to 5.18 | 0.10 |
+| gate settle (ns) | 5.54 | 5.20 to 5.73 | 0.14 |
+| power, wide mode (mW) | 6.02 | 5.55 to 6.32 | 0.23 |
 | power, low-power mode (mW) | 3.35 | 3.08 to 3.51 | 0.13 |
-| swing, lowest of the band (mVpp) | 602.6 | 542.1 to 678.3 | 25.5 |
+| swing, least over the band (mVpp) | 601.8 | 541.9 to 677.8 | 25.5 |
 | device stress (V) | 1.814 | 1.813 to 1.814 | 0.0002 |
-| tank peak (V) | 2.638 | 2.627 to 2.643 | 0.005 |
-| return loss (dB) | 2.18 to 4.24 | 2.12 to 4.41 | 0.78 |
+| tank peak (V) | 2.634 | 2.623 to 2.639 | 0.005 |
+| return loss (dB) | 2.26 to 4.31 | 2.20 to 4.49 | 0.78 |
 
-The lock bench's nominal run and 3 samples (931 s of wall time for the four runs, LOCK_JOBS=4):
+The lock bench's nominal run and 3 samples:
 
 | edge (GHz) | limit | nominal | 3 samples | sigma |
 |---|---|---:|---:|---:|
-| wide mode, low | at most 4.6 | 2.851 | 2.790 to 2.817 | 0.016 |
-| wide mode, high | at least 5.0 | 6.584 | 6.605 to 6.619 | 0.008 |
-| low-power mode, low | at most 4.78 | 3.724 | 3.683 to 3.694 | 0.006 |
-| low-power mode, high | at least 4.98 | 5.984 | 6.005 to 6.019 | 0.008 |
+| wide mode, low | at most 4.6 | 2.851 | 2.796 to 2.823 | 0.014 |
+| wide mode, high | at least 5.0 | 6.584 | 6.598 to 6.619 | 0.011 |
+| low-power mode, low | at most 4.78 | 3.724 | 3.688 to 3.694 | 0.003 |
+| low-power mode, high | at least 4.98 | 5.984 | 5.998 to 6.019 | 0.011 |
 | code step (%) | at least 1 | 2.366 | 2.366 to 2.368 | 0.001 |
 
-The three samples lie together and all outside the nominal edges, by 20 to 60 MHz, a spread larger than their own. Each search brackets its edge to within 10 MHz, so the step is not the search's resolution alone. Its cause was not looked into; the power figures at the crossings show a like offset between the samples and the nominal run. The lock range is not narrower in any sample.
+The three samples lie together and all outside the nominal edges, by 14 to 55 MHz, a step larger than their own spread. Each search brackets its edge to within 10 MHz, so the step is not the search's resolution alone. Its cause was not looked into; the power figures at the crossings show a like offset between the samples and the nominal run. The lock range is not narrower in any sample.
 
 Every row that these benches judge holds in every sample.
 
 ### Failures of the mismatch runs
 
-The first `make mismatch JOBS=2` ran the lock bench's nominal run and its 3 samples beside the divide and band samples. The nominal lock run had not finished after the tool's 30 minutes and was voided ("not measured" for every lock row); the 16 ngspice processes of the lock runs and the other benches' samples shared 8 cores. The lock runs were then made again on their own (`signoff sim signoff/div2.toml lock --corner tt --samples 3 --out build/mismatch/lock`, LOCK_JOBS=4), which gives the table above.
+The first `make mismatch`, with two benches side by side (JOBS=2) on the design before the gate resistors changed, ran the lock bench's nominal run and its 3 samples beside the band bench's 10 samples. The nominal lock run had not finished after the 30 minutes that the tool allows a run, and every lock row read "not measured"; about 16 ngspice processes shared the 8 cores. The target now runs one bench at a time, and the figures above come from that run.
