@@ -295,7 +295,7 @@ named in the last column.
        signoff runs use it too. ``.ci/run`` calls ``make test``.
      - ``make sim`` in a fresh clone with an empty HOME and a bare PATH:
        built ``.venv``, drew both blocks, ran the divide bench and wrote
-       the plot in 287 s (doc/divide_tt.png); ``make test`` runs through
+       the plot in 117 s on an idle machine (doc/divide_tt.png); ``make test`` runs through
        ``.ci/run`` on a fresh clone with an empty HOME (README, Run time)
    * - E9
      - Comments disagreed with the simulation: M2 was said to stay 0.3 V out
