@@ -233,7 +233,7 @@ named in the last column.
        rails stays within 1.98 V under any ripple, so the row is listed as
        unmet in ``signoff/pending`` with its attempts in
        ``doc/failures.md``. At the en edge the figure is 2.069 V (xi1p) at
-       fast. The tank peaks at 2.734 V at fast. The plan's bound of
+       fast. The tank peaks at 2.731 V at fast. The plan's bound of
        vdd + 0.45 V on the tank stood in for the device voltages that the
        row now measures, so it is no longer kept as an item.
      - band bench at every corner, row device_stress;
@@ -276,11 +276,12 @@ named in the last column.
      - low
      - The band bench prints the input impedance and return loss at 4.6,
        4.88 and 5.0 GHz in wide mode and at 4.88 GHz in low-power mode.
-       With the coils' winding capacitance the input in lock is 140 ohm
-       with 129 to 166 ohm of reactance at 4.6 GHz, 207 to 254 ohm with 31
-       to 95 ohm at 4.88 GHz and 209 to 217 ohm with -17 to +23 ohm at
-       5.0 GHz in wide mode, a return loss of 2.1 to 4.2 dB over both modes
-       and every corner. The input is left unmatched. On chip the divider
+       With the coils' winding capacitance the input in lock is 135 to
+       138 ohm with 126 to 161 ohm of reactance at 4.6 GHz, 198 to 248 ohm
+       with 35 to 97 ohm at 4.88 GHz and 205 to 214 ohm with -12 to +29 ohm
+       at 5.0 GHz in wide mode, and 310 to 385 ohm with 59 to 125 ohm at
+       4.88 GHz in low-power mode, a return loss of 2.2 to 4.3 dB over both
+       modes and tt, slow and fast (``.ci/run``, band bench). The input is left unmatched. On chip the divider
        hangs on the synthesizer's VCO buffer, which drives a voltage, and the
        specification's 0 dBm from 50 ohm is met with margin unmatched. A
        series match would put more power into the secondary, whose source

@@ -26,11 +26,11 @@ The core (div2_core) and its bias (div2_bias) are drawn, and every figure below 
 | wide mode, highest input that locks | at least 5.0 GHz | 6.584 GHz | 6.499 GHz | 6.661 GHz | lock |
 | low-power mode, lowest input that locks | at most 4.78 GHz | 3.724 GHz | 3.592 GHz | 3.867 GHz | lock |
 | low-power mode, highest input that locks | at least 4.98 GHz | 5.984 GHz | 5.871 GHz | 6.089 GHz | lock |
-| output swing, 4.6 to 5.0 GHz wide and 4.78 to 4.98 GHz low power, least | at least 200 mVpp | 603 mVpp | 666 mVpp | 533 mVpp | band |
+| output swing, 4.6 to 5.0 GHz wide and 4.78 to 4.98 GHz low power, least | at least 200 mVpp | 602 mVpp | 665 mVpp | 532 mVpp | band |
 | phase within 5 degrees after en at 4.88 GHz, both modes, 3 mismatch samples, worst | at most 50 ns | 10.9 ns | 10.5 ns | 10.5 ns | divide |
 | phase drift over the last 20 output cycles at 4.88 GHz, worst | at most 10 deg | 0.31 deg | 0.45 deg | 0.32 deg | divide |
 | kicked tank 100 ns later, low-power mode, no input, 5 mismatch samples, worst | at most 10 mVpp | 0.48 mVpp | 0.47 mVpp | 0.58 mVpp | kick |
-| power, wide mode | at most 11 mW at tt | 6.03 mW | | | divide |
+| power, wide mode | at most 11 mW at tt | 6.02 mW | | | divide |
 | power, low-power mode | at most 4 mW at tt | 3.35 mW | | | divide |
 | power-down current from vdd and ibias | at most 2 uA at fast | | | 0.50 uA | sleep |
 | model's lock edges against the transistors' | at most 50 MHz | not measured: no model yet | | | lock |
@@ -41,14 +41,14 @@ The project adds rows of its own, from the reviews in [doc/design_review.rst](do
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | phase within 5 degrees after en from a low start (2 % of kT/C in the growing phase), both modes | at most 50 ns | 11.7 ns | 11.7 ns | 11.3 ns | start |
-| vg within 20 mV after en | at most 10 ns | 6.0 ns | 6.6 ns | 5.0 ns | divide |
-| gp and gn within 20 mV after en | at most 10 ns | 7.8 ns | 8.9 ns | 5.9 ns | divide |
+| vg within 20 mV after en | at most 10 ns | 5.1 ns | 5.7 ns | 4.3 ns | divide |
+| gp and gn within 20 mV after en | at most 10 ns | 5.5 ns | 6.3 ns | 4.6 ns | divide |
 | smallest move of the tank centre between codes | at least 1 % | 2.37 % | 2.59 % | 2.14 % | lock |
 | largest voltage across any two terminals of any MOSFET, outside the 1 ns after en | at most 1.98 V | 1.814 V | 1.633 V | 1.993 V, not met | band |
 | core capacitance on each tank node at 2.44 GHz (div2_core alone) | at most 440 fF | 421.7 fF | 432.9 fF | 413.3 fF | core |
 | core tail within 5 % after en, both modes (div2_bias alone) | at most 10 ns | 7.96 ns | 7.66 ns | 8.01 ns | bias |
 
-The last two rows come from `signoff run signoff/div2_core.toml` and `signoff run signoff/div2_bias.toml`, which also run DRC, LVS and the extraction of each block. The tank centre with code 1 (tune1 low, tune0 high) is 2.403 GHz at the output in wide mode at tt, 2.344 GHz at slow and 2.458 GHz at fast (lock bench). In lock the input presents 140 to 400 ohm, a return loss of 2.1 to 4.2 dB (band bench), and it is left unmatched for the reason in the review's case E7. The tank peaks at 2.734 V at fast, and the enable logic's outputs pass the rails in the 1 ns after the en edge, up to 2.069 V across a device at fast (band bench, `stress_edge_v`).
+The last two rows come from `signoff run signoff/div2_core.toml` and `signoff run signoff/div2_bias.toml`, which also run DRC, LVS and the extraction of each block. The tank centre with code 1 (tune1 low, tune0 high) is 2.403 GHz at the output in wide mode at tt, 2.344 GHz at slow and 2.458 GHz at fast (lock bench). In lock the input presents a real part of 135 to 385 ohm, a return loss of 2.2 to 4.3 dB (band bench), and it is left unmatched for the reason in the review's case E7. The tank peaks at 2.731 V at fast, and the enable logic's outputs pass the rails in the 1 ns after the en edge, up to 2.069 V across a device at fast (band bench, `stress_edge_v`).
 
 The crossings of the supply, temperature and process ranges and a fixed-seed mismatch run are recorded in [doc/corners.md](doc/corners.md). The layouts are described in [doc/layout.md](doc/layout.md).
 
@@ -122,4 +122,4 @@ CPU seconds of each bench at each corner, from `make cputime` on this 8-core mac
 | sleep | 7 | 7 | 7 |
 | noise | 3 | 3 | 3 |
 
-That is 9255 CPU seconds in all, of which the lock search takes 60 %. The layout checks and extractions of `signoff run signoff/div2_core.toml` and `signoff/div2_bias.toml` are not in this table. CI_WALL_TIME
+That is 9255 CPU seconds in all, of which the lock search takes 60 %. The layout checks and extractions of `signoff run signoff/div2_core.toml` and `signoff/div2_bias.toml` are not in this table. A whole `.ci/run` on a fresh clone with an empty HOME took 1466 s of wall time on this machine, of which pytest took 52 s and the rest went to building `.venv`, drawing the blocks and the three `signoff run`s (1358 s for the rows of signoff/div2.toml).
