@@ -281,9 +281,10 @@ named in the last column.
        with 35 to 97 ohm at 4.88 GHz and 205 to 214 ohm with -12 to +29 ohm
        at 5.0 GHz in wide mode, and 310 to 385 ohm with 59 to 125 ohm at
        4.88 GHz in low-power mode, a return loss of 2.2 to 4.3 dB over both
-       modes and tt, slow and fast (``.ci/run``, band bench). The input is left unmatched. On chip the divider
-       hangs on the synthesizer's VCO buffer, which drives a voltage, and the
-       specification's 0 dBm from 50 ohm is met with margin unmatched. A
+       modes and tt, slow and fast (``.ci/run``, band bench). The input is
+       left unmatched. On chip the divider hangs on the synthesizer's VCO
+       buffer, which drives a voltage, and the specification's 0 dBm from
+       50 ohm is met with margin unmatched. A
        series match would put more power into the secondary, whose source
        nodes already swing 1.2 Vpp at tt and set M2's margin from triode.
      - band bench (``zin_re_ohm``, ``zin_im_ohm``, ``return_loss_db``)
@@ -296,8 +297,9 @@ named in the last column.
        signoff runs use it too. ``.ci/run`` calls ``make test``.
      - ``make sim`` in a fresh clone with an empty HOME and a bare PATH:
        built ``.venv``, drew both blocks, ran the divide bench and wrote
-       the plot in 117 s on an idle machine (doc/divide_tt.png); ``make test`` runs through
-       ``.ci/run`` on a fresh clone with an empty HOME (README, Run time)
+       the plot in 117 s on an idle machine (doc/divide_tt.png);
+       ``make test`` runs through ``.ci/run`` on a fresh clone with an
+       empty HOME (README, Run time)
    * - E9
      - Comments disagreed with the simulation: M2 was said to stay 0.3 V out
        of triode at slow in wide mode but came within 0.089 V, and the quad

@@ -59,7 +59,7 @@ Every other row holds at every crossing that ran it.
 
 ## Mismatch at tt
 
-Command: `make mismatch JOBS=1` (1570 s of wall time): the divide and band benches with 10 fixed-seed samples and the lock bench with 3 at tt. It writes build/mismatch/summary.md. The summary's mismatch figures are over the samples alone; the nominal run is given beside them.
+Command: `make mismatch` (1570 s of wall time; started as `make mismatch JOBS=1`, which runs the same now that the target takes one bench at a time): the divide and band benches with 10 fixed-seed samples and the lock bench with 3 at tt. It writes build/mismatch/summary.md. The summary's mismatch figures are over the samples alone; the nominal run is given beside them.
 
 | figure | nominal | 10 samples | sigma |
 |---|---:|---:|---:|
