@@ -125,6 +125,9 @@ The extraction draws every finger as a device, so the whole IP holds 219 MOSFETs
 ### Fault rebuild without the environment
 signoff rebuilds a fault's layout with python3, which finds gdstk only with the project's .venv first on PATH. The Makefile puts it there for every target, and signoff is run through make.
 
+### Mismatch benches side by side timed out
+The first `make mismatch` ran two benches at once. signoff runs a bench's samples side by side, so the lock bench's four runs met the band bench's eleven on 8 cores, and the nominal lock run passed the 30 minutes that signoff allows a run: every lock row read "not measured". The target now runs one bench at a time (1570 s in all, doc/corners.md).
+
 ## Device stress row
 
 The project's row device_stress holds every MOSFET within 1.98 V from gate to source, gate to drain and drain to source. It is not met yet, and these are its attempts.
