@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+import characterise
 import measure
 import simulate
+from characterise import miller
 
 RESOLUTION_GHZ = 0.010
 WIDEN_LIMIT = 3
@@ -32,7 +34,7 @@ class Edge:
     unlocked_ghz: float
 
 
-# fixed brackets, until the model predicts the edges
+# brackets where the model finds no lock at the centre
 # They hold the schematic's edges at slow and fast (2.67 to 3.11, 6.61 to 6.71, 3.59 to 3.96 and
 # 6.00 to 6.09 GHz) with some room; a search widens its bracket where an edge lies outside.
 EDGES = [
@@ -42,8 +44,11 @@ EDGES = [
     Edge("lp_high_ghz", "lp", 4.98, 5.85, 6.30),
 ]
 
+# half-width of the bracket around the model's edge
+MODEL_BRACKET_GHZ = 0.040
+SEED_STEP_S = 50e-12
+
 MODES = {"wide": 1, "lp": 0}
-CODES = (0, 1, 2, 3)
 SWEEP = "ac lin 2001 1.0g 4.0g"
 
 _print_lock = threading.Lock()
@@ -124,9 +129,9 @@ def widen(edge, probe, outward, widen_limit):
                         f"(last {inside} GHz {'locked' if inside_locks else 'unlocked'}, {outside} GHz {'locked' if outside_locks else 'unlocked'})")
 
 
-def point(edge, ghz, sigma, folder):
+def point(edge, ghz, sigma, folder, dbm=0.0):
     """One fresh run from en at ghz; True when it locks."""
-    params = {"fin": f"{ghz:.3f}g", "emf": simulate.EMF_0DBM, "mode": MODES[edge.mode], "ten": f"{EN_NS}n", "en_idle": 0,
+    params = {"fin": f"{ghz:.3f}g", "emf": f"{miller.emf(dbm):.6g}", "mode": MODES[edge.mode], "ten": f"{EN_NS}n", "en_idle": 0,
               "seed_step": "50p", "seed_sigma": f"{sigma:.6g}"}
     control = f"""save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(sp) v(sn)
 tran 10p {STOP_NS}n 0 10p
@@ -143,23 +148,22 @@ wrdata lock.txt tank out rf"""
 
 
 def setup(folder):
-    """The seed's sigma, the tank centre in each mode, and the centre at each tank code in wide mode.
+    """The seed's sigma and the tank's noise, and the tank centre in each mode, with the model's tank sweeps.
 
     Centres come from the tank's impedance with en high and no input.
     """
     params = {"fin": "4.88g", "emf": 0, "mode": 1, "ten": f"{EN_NS}n", "en_idle": 0, "seed_step": "50p", "seed_sigma": 0}
 
-    # tank impedance from the seed's 1 A of AC, en high, each mode and then every code in wide mode
+    # tank impedance from the seed's 1 A of AC, en high, each mode
     control = [f"alterparam en_idle = {simulate.given('VDD')}"]
     control += [tank_sweep(f"tank_{mode}.txt", mode=level) for mode, level in MODES.items()]
-    control += [tank_sweep(f"tank_code{code}.txt", mode=MODES["wide"], code1=code >> 1, code0=code & 1) for code in CODES]
-    control = "\n".join(control)
-    log = simulate.run(simulate.deck("div2 lock set-up", params, control, sizing=True), folder, "setup")
+    control += [characterise.tank_control(mode) for mode in MODES]
+    log = simulate.run(simulate.deck("div2 lock set-up", params, "\n".join(control), sizing=True), folder, "setup")
     sigma = simulate.echoed(log, "seed_sigma_na") * 1e-9
-    say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {simulate.echoed(log, 'tank_noise_uv'):.4g} uV rms on the tank")
-    centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in MODES}
-    codes = [tank_centre(folder / f"tank_code{code}.txt") for code in CODES]
-    return sigma, centres, codes
+    noise = simulate.echoed(log, "tank_noise_uv") * 1e-6
+    say(f"lock: seed sigma {sigma * 1e9:.4g} nA for {noise * 1e6:.4g} uV rms on the tank")
+    centres = {mode: measure.tank_centre(folder / f"tank_{mode}.txt") for mode in MODES}
+    return sigma, noise, centres
 
 
 def tank_sweep(file, **values):
@@ -169,46 +173,73 @@ def tank_sweep(file, **values):
     return "\n".join(lines)
 
 
-def code_step_pct(centres):
-    """The smallest move of the tank centre between neighbouring codes, in percent; codes must lower the centre."""
-    steps = [100 * (higher / lower - 1) for higher, lower in zip(centres, centres[1:])]
-    return min(steps)
+def model(folder, sigma, noise, powers, pool):
+    """Model parameters from this corner's block runs, saved and read back, and the model's edges at each power."""
+    tanks = {mode: characterise.read_tank(folder / f"tank_model_{mode}.txt") for mode in MODES}
+    starts = dict(zip(MODES, pool.map(lambda mode: characterise.bias_start(folder, mode), MODES)))
+    for mode, start in starts.items():
+        say(f"model: bias start {start * 1e9:.2f} ns in {mode} mode")
+    parameters = miller.Parameters(os.environ.get("SIGNOFF_CORNER", "?"),
+                                   {mode: miller.Mode(tanks[mode], {}, starts[mode]) for mode in MODES},
+                                   sigma, SEED_STEP_S, noise, EN_NS * 1e-9, STOP_NS * 1e-9,
+                                   measure.DRIFT_CYCLES, measure.LOCK_SWING_V)
+
+    # both modes side by side, each feeding its pump runs to the shared pool
+    def tables(mode):
+        return {dbm: characterise.pump_table(folder, mode, dbm, tanks[mode], parameters, pool.map, say) for dbm in powers}
+
+    with concurrent.futures.ThreadPoolExecutor(len(MODES)) as modes:
+        list(modes.map(tables, MODES))
+    miller.save(parameters, folder / "model_parameters.json")
+    parameters = miller.load(folder / "model_parameters.json")
+    edges = {(mode, dbm): miller.edges(parameters, parameters.modes[mode], dbm) for mode in MODES for dbm in powers}
+    return parameters, edges
 
 
-def tank_centre(path):
-    """Frequency of the impedance peak, from a parabola through the three highest points."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise simulate.SimulationError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 5 or not np.all(np.isfinite(data)):
-        raise simulate.SimulationError(f"{path}: not a tank impedance sweep")
-    frequency, impedance = data[:, 0], data[:, 1]
-    top = int(np.argmax(impedance))
-    if top in (0, len(impedance) - 1):
-        raise simulate.SimulationError(f"{path}: the impedance peaks at the end of the sweep")
-    left, middle, right = impedance[top - 1: top + 2]
-    shift = 0.5 * (left - right) / (left - 2 * middle + right)
-    return (frequency[top] + shift * (frequency[top + 1] - frequency[top])) / 1e9
+def brackets(model_edges):
+    """Each search's bracket, around the model's edge where it has one."""
+    found = []
+    for edge in EDGES:
+        predicted = model_edges.get(edge.mode)
+        if predicted is None:
+            say(f"lock: the model finds no lock in {edge.mode} mode, so {edge.name} starts from its fixed bracket")
+            found.append(edge)
+            continue
+        ghz = predicted[0 if "low" in edge.name else 1] / 1e9
+        outward = 1.0 if edge.unlocked_ghz > edge.locked_ghz else -1.0
+        found.append(dataclasses.replace(edge, locked_ghz=round(ghz - outward * MODEL_BRACKET_GHZ, 3),
+                                         unlocked_ghz=round(ghz + outward * MODEL_BRACKET_GHZ, 3)))
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Find the four lock edges of div2 at the signoff corner.")
+    parser = argparse.ArgumentParser(description="Find the four lock edges of div2 at the signoff corner, model first.")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOCK_JOBS", min(len(EDGES), os.cpu_count() or 1))),
                         help="parallel ngspice runs (default: LOCK_JOBS, or one for each edge)")
     args = parser.parse_args()
     folder = Path(simulate.given("DIR"))
-    say(f"lock: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {args.jobs} parallel runs")
+
+    # the input power of the search, more powers for the model alone, and whether to search at all
+    dbm = float(os.environ.get("LOCK_DBM", "0"))
+    powers = sorted({dbm, *(float(value) for value in os.environ.get("LOCK_MODEL_DBM", "").split())})
+    searching = os.environ.get("LOCK_SEARCH", "1") != "0"
+    say(f"lock: corner {os.environ.get('SIGNOFF_CORNER', '?')}, {args.jobs} parallel runs, {dbm:g} dBm")
     try:
-        sigma, centres, codes = setup(folder)
-        for mode, ghz in centres.items():
-            say(f"lock: tank centre {ghz:.4f} GHz in {mode} mode")
-        for code, ghz in zip(CODES, codes):
-            say(f"lock: tank centre {ghz:.4f} GHz at code {code}, wide mode")
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            found = {edge.name: pool.submit(search, edge, lambda ghz, edge=edge: point(edge, ghz, sigma, folder)) for edge in EDGES}
-            edges = {name: future.result() for name, future in found.items()}
-    except (simulate.SimulationError, measure.MeasureError, NoBracket) as error:
+            sigma, noise, centres = setup(folder)
+            for mode, ghz in centres.items():
+                say(f"lock: tank centre {ghz:.4f} GHz in {mode} mode")
+            parameters, model_edges = model(folder, sigma, noise, powers, pool)
+            write_model_edges(folder / "model_edges.txt", parameters, model_edges)
+            at_power = {mode: model_edges[mode, dbm] for mode in MODES}
+            edges = {}
+            if searching:
+                found = {edge.name: pool.submit(search, edge, lambda ghz, edge=edge: point(edge, ghz, sigma, folder, dbm))
+                         for edge in brackets(at_power)}
+                edges = {name: future.result() for name, future in found.items()}
+            else:
+                say("lock: LOCK_SEARCH=0, so the model runs alone and no transistor edge is searched")
+    except (simulate.SimulationError, measure.MeasureError, NoBracket, miller.ModelError) as error:
         say(f"lock failed: {error}")
         return 1
 
@@ -216,9 +247,48 @@ def main():
     for name, ghz in edges.items():
         print(f"{name} = {ghz:.3f}")
     for mode in MODES:
-        print(f"tank_centre_ghz = {centres[mode]:.4f}")
-    print(f"code_step_pct = {code_step_pct(codes):.3f}")
+        print(f"tank_centre_{mode}_ghz = {centres[mode]:.4f}")
+    for edge in EDGES:
+        predicted = at_power[edge.mode]
+        if predicted is not None:
+            print(f"model_{edge.name} = {predicted[0 if 'low' in edge.name else 1] / 1e9:.3f}")
+    if edges:
+        errors = model_errors(edges, at_power)
+        if len(errors) < len(EDGES):
+            say("lock: the model finds no lock in a mode, so model_error_mhz is not printed")
+        else:
+            print(f"model_error_mhz = {max(errors.values()):.1f}")
+    for mode, state in parameters.modes.items():
+        centre = CENTRE_GHZ * 1e9
+        print(f"r_{mode} = {miller.pump_ratio(state, centre, dbm):.3f}")
+        print(f"growth_{mode}_per_ns = {miller.growth_rate(state, centre, dbm) * 1e-9:.3f}")
+        settle = miller.lock_time(parameters, state, centre, dbm)
+        if settle is not None:
+            print(f"model_lock_{mode}_ns = {settle * 1e9:.2f}")
     return 0
+
+
+def model_errors(edges, model_edges):
+    """Difference between the model's and the transistors' edge, in MHz, for each edge that the model has."""
+    errors = {}
+    for edge in EDGES:
+        predicted = model_edges.get(edge.mode)
+        if predicted is not None:
+            model_ghz = predicted[0 if "low" in edge.name else 1] / 1e9
+            errors[edge.name] = abs(model_ghz - edges[edge.name]) * 1000
+            say(f"lock: {edge.name} model {model_ghz:.3f} GHz, transistors {edges[edge.name]:.3f} GHz, "
+                f"{errors[edge.name]:.1f} MHz apart")
+    return errors
+
+
+def write_model_edges(path, parameters, model_edges):
+    """The model's edges at every power, one line each, for the datasheet."""
+    lines = ["# model lock edges: corner mode dBm low_ghz high_ghz"]
+    for (mode, dbm), found in sorted(model_edges.items()):
+        low, high = ("nan", "nan") if found is None else (f"{found[0] / 1e9:.4f}", f"{found[1] / 1e9:.4f}")
+        lines.append(f"{parameters.corner} {mode} {dbm:g} {low} {high}")
+        say(f"model: {parameters.corner} {mode} {dbm:g} dBm: {low} to {high} GHz")
+    path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -402,7 +402,43 @@ def sleep(folder):
     _show("idd_ua", current * 1e6)
 
 
-BENCHES = {"divide": divide, "start": low_start, "band": band, "kick": kick, "sleep": sleep}
+def tank_centre(path):
+    """Frequency of the impedance peak in GHz, from a parabola through the three highest points of a sweep."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 5 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: not a tank impedance sweep")
+    frequency, impedance = data[:, 0], data[:, 1]
+    top = int(np.argmax(impedance))
+    if top in (0, len(impedance) - 1):
+        raise MeasureError(f"{path}: the impedance peaks at the end of the sweep")
+    left, middle, right = impedance[top - 1: top + 2]
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    return (frequency[top] + shift * (frequency[top + 1] - frequency[top])) / 1e9
+
+
+def code_step_pct(centres):
+    """The smallest move of the tank centre between neighbouring codes, in percent; codes must lower the centre."""
+    steps = [100 * (higher / lower - 1) for higher, lower in zip(centres, centres[1:])]
+    return min(steps)
+
+
+def tank(folder):
+    """Tank centre in each mode, and the smallest step between the codes in wide mode."""
+    centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in ("wide", "lp")}
+    codes = [tank_centre(folder / f"tank_code{code}.txt") for code in range(4)]
+    for code, ghz in enumerate(codes):
+        _say(f"tank centre {ghz:.4f} GHz at code {code}, wide mode")
+    for mode, ghz in centres.items():
+        _show(f"tank_centre_{mode}_ghz", ghz)
+    _show("code_step_pct", code_step_pct(codes))
+
+
+BENCHES = {"divide": divide, "start": low_start, "band": band, "kick": kick, "sleep": sleep, "tank": tank}
 
 
 def main(argv=None):

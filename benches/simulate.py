@@ -48,14 +48,16 @@ def top_level(netlist, folder):
     return path
 
 
-def deck(title, params, control, sizing=False):
-    """A bench deck on the signoff header and netlist, the top level and the fixture; with sizing, the seed's noise run first."""
+def deck(title, params, control, sizing=False, extra=()):
+    """A bench deck on the signoff header and netlist, the top level and the fixture, with extra netlist lines;
+    with sizing, the seed's noise run first."""
     folder = Path(given("DIR"))
     top = folder / "div2_top.spice"
     if not top.exists():
         top_level(given("NETLIST"), folder)
     lines = [f"* {title}", f".include {given('HEADER')}", f".include {given('NETLIST')}", f".include {top}", f".include {FIXTURE}"]
     lines += [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+    lines += list(extra)
     if sizing:
         lines += [f".include {SEED}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end"]

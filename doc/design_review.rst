@@ -41,7 +41,8 @@ the entry says so and the item is listed in ``signoff/pending``.
      - high
      - The model predicts the bench's own criterion: growth from the seed to
        50 mVpp within the run.
-     - not yet covered: the model is not built (pending ``model``)
+     - lock bench, ``model_error_mhz`` at tt, slow and fast (row
+       model_agreement)
    * - R4
      - The tank spread was understated: MIM, junction and overlap corners move
        the centre by -5 % at slow and +5.6 % at fast, not 4 %.
@@ -89,7 +90,8 @@ the entry says so and the item is listed in ``signoff/pending``.
    * - R10
      - The CPU count left out the fault reruns and the serial bisection.
      - medium
-     - The four lock edges run in parallel; sleep is 200 ns at a 1 ns step;
+     - The four lock edges run in parallel, each search starts from the
+       model's edge with 40 MHz either side; sleep is 200 ns at a 1 ns step;
        CPU and wall time are recorded.
      - README, CPU time per bench and corner and CI wall time
    * - R11
@@ -312,3 +314,49 @@ named in the last column.
        the diode pair's 1.33 mA.
      - block runs of the schematic at slow and tt (vds minus vdsat of M1 and
        M2, pair currents over the last 20 ns), outside CI
+
+Model and its fault
+-------------------
+
+Building the model changed two parts of the plan. Figures come from the lock
+bench's model on the extracted core and bias, and the faulted figures from one
+run of the model on a patched copy at tt, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - F1
+     - The plan's narrow-band lock condition, with the tank held at the output
+       frequency alone, put the lock range 0.25 to 0.55 GHz above the
+       transistors' at tt. The edges lie 30 to 40 % from the tank centre, where
+       the pump's conversion of the tank voltage to 3 fout and 5 fout, at
+       which the tank is capacitive, adds capacitance at fout.
+     - high
+     - The model folds the idlers at 3 fout and 5 fout into the envelope at
+       fout. Six probe runs at each pump point measure the conversion at
+       fout, 3 fout and 5 fout (doc/failures.md, Model agreement).
+     - lock bench, ``model_error_mhz`` at tt, slow and fast
+   * - F2
+     - The plan's fault secondary_reversed cannot fail a row. Reversed dots
+       moved the pump by 0 to 11 % at 0 dBm in block runs of the first cut,
+       and even a secondary shorted at the top level (both ends on srcp) left
+       the model's low-power edges at 4.133 and 5.549 GHz at tt, inside every
+       row. At 0 dBm the input-pair gates alone steer most of the tail.
+     - medium
+     - The model's fault is tune_bits_swapped: the tank code's bits crossed
+       in the top level's port order. It moves the tank centre, a figure of
+       the model, from 2.403 to 2.342 GHz in wide mode at tt, and the model's
+       high edges from 6.601 to 6.396 GHz (wide) and from 6.002 to
+       5.806 GHz (low power), and it puts
+       code 1 below code 2, so tank_code_step reads -2.5 % at tt. The row
+       tank_code_step moved from the lock bench to a tank bench of six AC
+       sweeps, so that the fault reruns seconds of simulation rather than the
+       lock search.
+     - signoff faults check: ``tune_bits_swapped`` in
+       ``signoff/div2.toml``, caught by tank_code_step (tank bench)

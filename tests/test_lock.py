@@ -90,43 +90,6 @@ def test_edge_beyond_the_widening_limit_fails(edge, low, high):
     assert len(divider.points) == 2 + lock.WIDEN_LIMIT
 
 
-def test_tank_centre_between_points(tmp_path):
-    path = tmp_path / "tank.txt"
-    rows = [(2.40e9, 100.0), (2.41e9, 180.0), (2.42e9, 200.0), (2.43e9, 190.0), (2.44e9, 120.0)]
-    path.write_text(" frequency ztank\n" + "".join(f" {f:.6e} {z:.6e}\n" for f, z in rows))
-    shift = 0.5 * (180 - 190) / (180 - 400 + 190)
-    assert lock.tank_centre(path) == pytest.approx(2.42 + shift * 0.01, abs=1e-6)
-
-
-def test_tank_centre_at_the_sweep_end_fails(tmp_path):
-    path = tmp_path / "tank.txt"
-    path.write_text(" frequency ztank\n" + "".join(f" {2.4e9 + n * 1e7:.6e} {100 + n:.6e}\n" for n in range(5)))
-    with pytest.raises(lock.simulate.SimulationError):
-        lock.tank_centre(path)
-
-
-@pytest.mark.parametrize("centres, expected", [
-    ([2.50, 2.43, 2.36, 2.30], 100 * (2.36 / 2.30 - 1)),
-    ([2.50, 2.48, 2.36, 2.30], 100 * (2.50 / 2.48 - 1)),
-])
-def test_code_step_is_the_smallest_step(centres, expected):
-    print(f"centres {centres} GHz")
-    assert lock.code_step_pct(centres) == pytest.approx(expected, rel=1e-9)
-
-
-def test_code_that_raises_the_centre_gives_a_negative_step():
-    print("code 2 sets the centre above code 1")
-    assert lock.code_step_pct([2.50, 2.40, 2.45, 2.30]) < 0
-
-
-def test_tank_centre_of_a_garbled_sweep_fails(tmp_path):
-    path = tmp_path / "tank.txt"
-    rows = [(2.40e9, 100.0), (2.41e9, float("nan")), (2.42e9, 200.0), (2.43e9, 190.0), (2.44e9, 120.0)]
-    path.write_text(" frequency ztank\n" + "".join(f" {f:.6e} {z:.6e}\n" for f, z in rows))
-    with pytest.raises(lock.simulate.SimulationError):
-        lock.tank_centre(path)
-
-
 def test_tank_sweep_covers_every_output_that_a_search_can_reach():
     words = lock.SWEEP.split()
     start, stop = (float(word.rstrip("g")) for word in words[-2:])

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,3 +52,34 @@ def test_echoed_takes_the_last_value():
 def test_echoed_refuses_a_missing_or_bad_value(log):
     with pytest.raises(simulate.SimulationError):
         simulate.echoed(log, "seed_sigma")
+
+
+def locked_file(path, out_peak, out_frequency=2.44e9):
+    """A run with the input at 4.88 GHz and the output's component at out_frequency of the given peak."""
+    time = np.arange(0, 25e-9, 5e-12)
+    angle = 2 * np.pi * out_frequency * time
+    data = np.column_stack([time, 0.4 * np.sin(angle), out_peak * np.sin(angle), 0.6 * np.sin(2 * np.pi * 4.88e9 * time)])
+    np.savetxt(path, data, fmt="% .8e", header="time tank out rf", comments=" ")
+    return path
+
+
+@pytest.mark.parametrize("peak", [0.33, 0.12])
+def test_locked_peak_is_the_output_component(tmp_path, peak):
+    found = noise.locked_peak(locked_file(tmp_path / "locked.txt", peak))
+    print(f"peak {found:.4f} V, expected {peak} V")
+    assert found == pytest.approx(peak, rel=1e-3)
+
+
+def test_unlocked_output_has_no_peak(tmp_path):
+    with pytest.raises(noise.measure.MeasureError):
+        noise.locked_peak(locked_file(tmp_path / "locked.txt", 0.33, out_frequency=1.22e9))
+
+
+def test_locked_peak_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(noise.measure.MeasureError):
+        noise.locked_peak(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("pn, expected", [(-111.0206, 0.0), (-110.0, 1.0206), (-113.0, -1.9794)])
+def test_excess_is_against_the_input_less_six_decibels(pn, expected):
+    assert noise.excess_db(pn, -105.0) == pytest.approx(expected, abs=1e-3)

@@ -1,0 +1,197 @@
+"""div2 model parameters"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import simulate
+
+sys.path.insert(0, str(simulate.ROOT / "model"))
+import miller  # noqa: E402
+
+MODES = {"wide": 1, "lp": 0}
+TANK_SWEEP = "ac lin 3901 0.5g 20g"
+
+# pump runs: the tank held by a small differential probe at each harmonic of fin/2
+# The last four output cycles are fitted after 4 ns, by which the input network has settled to 0.2 %.
+PROBE_V = 2e-3
+SETTLE_S = 4e-9
+FIT_CYCLES = 4
+FIT_HARMONICS = 8
+HARMONICS = (1, 3, 5)
+STEP_S = 4e-12
+
+# input frequencies of the first pass, and how far the grid may grow to hold an edge
+FIRST_HZ = (2.6e9, 3.6e9, 4.88e9, 6.0e9, 7.0e9)
+LOWEST_HZ, HIGHEST_HZ = 1.6e9, 8.8e9
+EXTEND_HZ = 0.6e9
+REFINE_HZ = 20e6
+PASSES = 4
+
+
+def tank_control(mode):
+    """Control lines of the admittance and buffer-gain sweep, from the seed's 1 A across the tank."""
+    return "\n".join([f"alterparam mode = {MODES[mode]}", "reset", TANK_SWEEP,
+                      "let vt = v(xdut.tankp) - v(xdut.tankn)",
+                      "let vo = v(outp) - v(outn)",
+                      "let yr = real(-1/vt)",
+                      "let yi = imag(-1/vt)",
+                      "let hr = real(vo/vt)",
+                      "let hi = imag(vo/vt)",
+                      f"wrdata tank_model_{mode}.txt yr yi hr hi"])
+
+
+def read_tank(path):
+    """Tank admittance and buffer gain from a sweep written by tank_control."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise simulate.SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != 5 or len(data) < 100 or not np.all(np.isfinite(data)):
+        raise simulate.SimulationError(f"{path}: not a tank admittance sweep")
+    return miller.Tank(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
+
+
+def bias_start(folder, mode):
+    """Time from en after which the IP's supply current stays above half its final value, with no input.
+
+    The en edge itself pushes a spike of current through the supply, so the first crossing would mislead.
+    """
+    params = {"fin": "4.88g", "emf": 0, "mode": MODES[mode], "ten": "5n", "en_idle": 0, "seed_step": "50p", "seed_sigma": 0}
+    control = "save i(vip)\ntran 20p 25n\nlet idd = i(vip)\nwrdata start.txt idd"
+    where = Path(folder) / f"start_{mode}"
+    simulate.run(simulate.deck(f"div2 bias start, {mode} mode", params, control), where)
+    try:
+        data = np.loadtxt(where / "start.txt", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise simulate.SimulationError(f"{where}: {error}") from None
+    if data.shape[1] != 2:
+        raise simulate.SimulationError(f"{where}: not a supply current waveform")
+    try:
+        return half_current_time(data[:, 0], data[:, 1], 5e-9)
+    except ValueError as error:
+        raise simulate.SimulationError(f"{where}: {error}") from None
+
+
+def half_current_time(time, current, enable):
+    """Time after enable from which the current stays above half of its mean over the last 2 ns."""
+    if len(time) < 10 or not np.all(np.isfinite(current)) or not np.all(np.isfinite(time)):
+        raise ValueError("not a supply current waveform")
+    final = np.mean(current[time > time[-1] - 2e-9])
+    if final <= 0:
+        raise ValueError("no supply current after en")
+    below = np.flatnonzero((current < final / 2) & (time > enable))
+    if len(below) == 0 or below[-1] + 1 >= len(time):
+        raise ValueError("the supply current never settles above half its final value")
+    return float(time[below[-1] + 1] - enable)
+
+
+def pump_point(folder, mode, fin, dbm, tank):
+    """The conversion coefficients at one input frequency and power, less the tank's own admittance.
+
+    The tank is held at each harmonic of fin/2 in turn, at two phases a quarter cycle apart, and the
+    current at each harmonic is solved for its coefficients on V1, V1*, V3, V3* and so on.
+    """
+    fout = fin / 2
+    stop = round((SETTLE_S + FIT_CYCLES / fout) / STEP_S) * STEP_S
+
+    # en is high from the start; ten only places the seed's first sample, here after the run, because a
+    # sample edge on the stop time stops ngspice (timestep too small)
+    params = {"fin": f"{fin:.6g}", "emf": f"{miller.emf(dbm):.6g}", "mode": MODES[mode], "ten": "1",
+              "en_idle": simulate.given("VDD"), "seed_step": "50p", "seed_sigma": 0, "harmonic": 1, "phase": 0}
+    probe = f"vprobe xdut.tankp xdut.tankn dc 0 sin(0 {PROBE_V} {{harmonic*{fout:.9g}}} 0 0 {{phase}})"
+    control = []
+    for harmonic in HARMONICS:
+        for phase in (0, 90):
+            control += [f"alterparam harmonic = {harmonic}", f"alterparam phase = {phase}", "reset",
+                        "save i(vprobe) v(xdut.tankp) v(xdut.tankn)", f"tran {STEP_S} {stop:.12g} 0 {STEP_S}",
+                        "let vd = v(xdut.tankp) - v(xdut.tankn)", "let id = -i(vprobe)",
+                        f"wrdata probe{harmonic}_{phase}.txt vd id"]
+    where = Path(folder) / f"pump_{mode}_{dbm:g}dBm_{fin / 1e6:.0f}"
+    simulate.run(simulate.deck(f"div2 pump {mode} {fin / 1e9:.3f} GHz {dbm:g} dBm", params, "\n".join(control), extra=[probe]),
+                 where)
+
+    runs = [fit(where / f"probe{harmonic}_{phase}.txt", fout, stop) for harmonic in HARMONICS for phase in (0, 90)]
+    try:
+        rows = conversion_rows(runs, HARMONICS)
+    except ValueError as error:
+        raise simulate.SimulationError(f"{where}: {error}") from None
+    for index, harmonic in enumerate(HARMONICS):
+        rows[index, 2 * index] -= tank.at(harmonic * fout)
+    return rows
+
+
+def conversion_rows(runs, harmonics):
+    """Coefficients of each harmonic's current on V1, V1*, V3, V3* and so on, from one run for each unknown.
+
+    runs holds (voltages, currents) of each run, as complex amplitudes by harmonic.
+    """
+    drive = np.array([[value for harmonic in harmonics for value in (voltage[harmonic], np.conj(voltage[harmonic]))]
+                      for voltage, _ in runs])
+    if drive.shape != (2 * len(harmonics),) * 2:
+        raise ValueError(f"{len(runs)} runs for {2 * len(harmonics)} unknowns")
+    scale = np.max(np.abs(drive))
+    if scale == 0 or abs(np.linalg.det(drive / scale)) < 1e-3:
+        raise ValueError("the probe runs are not independent")
+    return np.array([np.linalg.solve(drive, [current[harmonic] for _, current in runs]) for harmonic in harmonics])
+
+
+def fit(path, fout, stop):
+    """Complex amplitudes of the probe voltage and current at each harmonic of fout, over the last cycles.
+
+    A straight line is fitted beside the harmonics, because the coil's current starts with an offset
+    that decays over about a nanosecond.
+    """
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise simulate.SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)) or data[-1, 0] < stop * (1 - 1e-6):
+        raise simulate.SimulationError(f"{path}: not a complete probe run")
+    start = stop - FIT_CYCLES / fout
+    grid = start + (np.arange(4096) + 0.5) / 4096 * (stop - start)
+    columns = [np.ones_like(grid), (grid - grid.mean()) * fout]
+    for k in range(1, FIT_HARMONICS + 1):
+        columns += [np.cos(2 * math.pi * k * fout * grid), np.sin(2 * math.pi * k * fout * grid)]
+    basis = np.array(columns).T
+    amplitudes = []
+    for column in (1, 2):
+        solution, *_ = np.linalg.lstsq(basis, np.interp(grid, data[:, 0], data[:, column]), rcond=None)
+        amplitudes.append({k: complex(solution[2 * k], -solution[2 * k + 1]) for k in range(1, FIT_HARMONICS + 1)})
+    return amplitudes
+
+
+def pump_table(folder, mode, dbm, tank, parameters, map_runs, say):
+    """Pump data at one power over a grid that holds both lock edges, with a point at each edge."""
+    points = {}
+
+    def measure(frequencies):
+        missing = sorted({round(fin / 1e6) * 1e6 for fin in frequencies} - set(points))
+        for fin, result in zip(missing, map_runs(lambda fin: pump_point(folder, mode, fin, dbm, tank), missing)):
+            points[fin] = result
+
+    measure(FIRST_HZ)
+    for attempt in range(PASSES + 1):
+        frequency = np.array(sorted(points))
+        parameters.modes[mode].pumps[dbm] = miller.Pump(frequency, HARMONICS, np.array([points[fin] for fin in frequency]))
+        try:
+            found = miller.edges(parameters, parameters.modes[mode], dbm)
+        except miller.ModelError as error:
+            if "runs past" not in str(error) or (frequency[0] <= LOWEST_HZ and frequency[-1] >= HIGHEST_HZ):
+                raise
+            say(f"model: {mode} {dbm:g} dBm, the lock region runs past {frequency[0] / 1e9:.2f} to {frequency[-1] / 1e9:.2f} GHz")
+            wanted = [max(LOWEST_HZ, frequency[0] - EXTEND_HZ), min(HIGHEST_HZ, frequency[-1] + EXTEND_HZ)]
+        else:
+            if found is None:
+                say(f"model: {mode} {dbm:g} dBm, no lock at the centre")
+                return None
+            say(f"model: {mode} {dbm:g} dBm, edges {found[0] / 1e9:.3f} and {found[1] / 1e9:.3f} GHz "
+                f"from {len(points)} pump points")
+            wanted = [edge for edge in found if min(abs(edge - fin) for fin in points) > REFINE_HZ]
+            if not wanted:
+                return found
+        if attempt < PASSES:
+            measure(wanted)
+    raise simulate.SimulationError(f"{mode} {dbm:g} dBm: the model's edges still move after {PASSES} passes")

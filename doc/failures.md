@@ -128,6 +128,23 @@ signoff rebuilds a fault's layout with python3, which finds gdstk only with the 
 ### Mismatch benches side by side timed out
 The first `make mismatch` ran two benches at once. signoff runs a bench's samples side by side, so the lock bench's four runs met the band bench's eleven on 8 cores, and the nominal lock run passed the 30 minutes that signoff allows a run: every lock row read "not measured". The target now runs one bench at a time (1570 s in all, doc/corners.md).
 
+### Block runs without signoff's start-up file
+The model's first block runs were made by hand outside signoff, where ngspice reads no start-up file and so runs without `ngbehavior=hsa`. At tt nothing moved, but at slow a lock run at 3.572 GHz in low-power mode locked outside signoff and did not lock inside it, with the same deck, header and extraction. Every run of the model's parameters now goes through signoff, and a block run outside it sets SPICE_USERINIT_DIR to signoff's spice folder.
+
+### A seed sample on the stop time
+A pump run of the model stopped 5.36 ns into the run with "timestep too small", at slow and fast. The seed's 50 ps sample grid starts 10 ps after en, at 5.01 ns, and the stop time fell on it. The pump runs have en high from the start, so their ten now moves the seed's first sample to after the run.
+
+## Model agreement
+
+The row model_agreement holds the model's four lock edges within 50 MHz of the transistors' at tt, slow and fast. The model is the parametric divider of model/miller.py. These are the model's attempts, each with the worst difference that followed. Every figure is on the extracted core and bias at 0 dBm, against the lock bench's transistor edges (2.851, 6.584, 3.724 and 5.984 GHz at tt, 2.697, 6.499, 3.592 and 5.871 at slow, 2.993, 6.661, 3.867 and 6.089 at fast).
+
+1. The tank held at fout alone. With the pumped admittance and the conjugate conversion measured with the tank held by a probe at half the input, the lock range came out 0.25 to 0.55 GHz above the transistors' at tt (3.40 to 7.03 GHz in wide mode, 3.93 to 6.22 GHz in low-power mode, infinite-time threshold). The pump also converts the tank's voltage at fout to 3 fout and 5 fout, where the tank is capacitive, and back, and that adds capacitance at fout. Holding both tank nodes or only their difference moved the pump by under 1 %, so the common mode was not the cause.
+2. Idlers at 3 fout and 5 fout from a memoryless quad. The quad's pumped conductance was taken as memoryless, so that its Fourier coefficients from the two fout runs gave every conversion. The worst difference was 45 MHz (slow, low-power high edge 5.916 against 5.871 GHz), and every high edge came out 25 to 45 MHz high.
+3. Exact conversion at fout and 3 fout. Two more runs hold the tank at 3 fout, so the rows at fout and 3 fout are measured, not derived. The high edges came within 16 MHz, but the low edges fell 37 to 113 MHz low (slow, wide low edge 2.584 against 2.697 GHz), where 5 fout is still below 10 GHz.
+4. Exact conversion at fout, 3 fout and 5 fout. Six runs for each pump point. The worst difference is 18 MHz at every corner (lock bench's model at tt, slow and fast, block runs through signoff's header and extraction).
+
+The transistor edge is the innermost locked point of a 10 MHz bisection, so it lies up to 10 MHz inside the true edge, which is part of the model's bias on the high edges.
+
 ## Device stress row
 
 The project's row device_stress holds every MOSFET within 1.98 V from gate to source, gate to drain and drain to source. It is not met yet, and these are its attempts.
