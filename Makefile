@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env layout pictures tables sim test pytest pending cputime crossings mismatch clean
+.PHONY: all env layout pictures tables sim test pytest pending cputime crossings mismatch datasheet clean
 
 all: test
 
@@ -85,6 +85,20 @@ mismatch: env
 	    > build/mismatch/$$0.log 2>&1; echo "$$0 done"'
 	$(PYTHON) benches/corners.py build/mismatch/divide.log build/mismatch/band.log build/mismatch/lock.log \
 	    | tee build/mismatch/summary.md
+
+# doc/datasheet.md from the last make test and the model's lock range against input power
+# The model runs alone (LOCK_SEARCH=0) at the powers that the sign-off run leaves out.
+datasheet: build/signoff/div2/report.json pictures
+	@mkdir -p build/datasheet
+	@printf '%s\n' $(CORNERS) | xargs -P 3 -n 1 sh -c \
+	    'LOCK_MODEL_DBM="-15 -10 -5 5" LOCK_SEARCH=0 LOCK_JOBS=2 $(SIGNOFF) sim signoff/div2.toml lock --corner $$0 \
+	    --out build/datasheet/lock.$$0 > build/datasheet/lock.$$0.log 2>&1 && echo "lock $$0 done" \
+	    || { echo "lock $$0 failed, see build/datasheet/lock.$$0.log"; exit 1; }'
+	$(PYTHON) benches/datasheet.py --signoff build/signoff/div2 --sweeps build/datasheet --out doc
+
+build/signoff/div2/report.json:
+	@echo "build/signoff/div2/report.json is missing: run make test first, whose signoff run signoff/div2.toml writes it"
+	@exit 1
 
 pending:
 	@echo "== signoff/pending"

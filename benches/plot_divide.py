@@ -15,7 +15,8 @@ COLUMNS = ["tank", "out", "rf", "enable", "supply", "idd", "iib", "vg", "gp", "g
 TITLES = {"wide": "wide mode", "lp": "low-power mode"}
 
 
-def main(folder, png):
+def plot(folder, png, run="make sim", view="extracted core and bias"):
+    """The enable-to-lock plot of one divide run folder, titled with the netlist and the run that made it."""
     folder = Path(folder)
     figure, axes = plt.subplots(3, 2, figsize=(11, 7), sharex=True)
     for column, (mode, file) in enumerate(measure.DIVIDE_RUNS.items()):
@@ -51,9 +52,10 @@ def main(folder, png):
         print(f"{mode}: en at {enable * 1e9:.2f} ns, phase within {measure.SETTLE_DEG:g} deg after "
               f"{settle * 1e9:.2f} ns, tank {lock.tank_vpp * 1e3:.0f} mVpp")
 
-    figure.suptitle(f"div2 divide bench, 0 dBm at 4.88 GHz, extracted core and bias, corner {folder.name} (make sim)", fontsize=10)
+    figure.suptitle(f"div2 divide bench, 0 dBm at 4.88 GHz, {view}, corner {folder.name} ({run})", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=55)
+    plt.close(figure)
     print(f"wrote {png}")
 
 
@@ -61,6 +63,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_divide.py RUN_FOLDER PNG")
     try:
-        main(*sys.argv[1:])
+        plot(*sys.argv[1:])
     except measure.MeasureError as error:
         sys.exit(f"plot_divide: {error}")

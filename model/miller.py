@@ -16,7 +16,6 @@ SCAN_HZ = 10e6
 RESOLUTION_HZ = 1e6
 
 
-
 class ModelError(Exception):
     """A parameter file that is missing or garbled, or a question outside the parameters."""
 

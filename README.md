@@ -73,6 +73,7 @@ Both commands build `.venv` from the pinned packages of `requirements.txt` on fi
 | `make crossings` | runs the shortest benches at the crossings of the corners, outside CI (corners/crossings.toml) |
 | `make mismatch` | runs the divide and band benches with 10 fixed-seed mismatch samples and the lock bench with 3, at tt, outside CI |
 | `make cputime` | times every bench at every corner |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `make test`, after running the model's lock range at -15 to +5 dBm at each corner |
 
 ## Pins
 
