@@ -45,12 +45,7 @@ def tank_control(mode):
 
 def read_tank(path):
     """Tank admittance and buffer gain from a sweep written by tank_control."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise simulate.SimulationError(f"{path}: {error}") from None
-    if data.shape[1] != 5 or len(data) < 100 or not np.all(np.isfinite(data)):
-        raise simulate.SimulationError(f"{path}: not a tank admittance sweep")
+    data = simulate.read_columns(path, 5, 100, "a tank admittance sweep")
     return miller.Tank(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
 
 
@@ -63,12 +58,7 @@ def bias_start(folder, mode):
     control = "save i(vip)\ntran 20p 25n\nlet idd = i(vip)\nwrdata start.txt idd"
     where = Path(folder) / f"start_{mode}"
     simulate.run(simulate.deck(f"div2 bias start, {mode} mode", params, control), where)
-    try:
-        data = np.loadtxt(where / "start.txt", skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise simulate.SimulationError(f"{where}: {error}") from None
-    if data.shape[1] != 2:
-        raise simulate.SimulationError(f"{where}: not a supply current waveform")
+    data = simulate.read_columns(where / "start.txt", 2, 10, "a supply current waveform")
     try:
         return half_current_time(data[:, 0], data[:, 1], 5e-9)
     except ValueError as error:
@@ -144,12 +134,9 @@ def fit(path, fout, stop):
     A straight line is fitted beside the harmonics, because the coil's current starts with an offset
     that decays over about a nanosecond.
     """
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise simulate.SimulationError(f"{path}: {error}") from None
-    if data.shape[1] != 3 or not np.all(np.isfinite(data)) or data[-1, 0] < stop * (1 - 1e-6):
-        raise simulate.SimulationError(f"{path}: not a complete probe run")
+    data = simulate.read_columns(path, 3, 100, "a probe run")
+    if data[-1, 0] < stop * (1 - 1e-6):
+        raise simulate.SimulationError(f"{path}: the probe run stops before {stop * 1e9:.3f} ns")
     start = stop - FIT_CYCLES / fout
     grid = start + (np.arange(4096) + 0.5) / 4096 * (stop - start)
     columns = [np.ones_like(grid), (grid - grid.mean()) * fout]

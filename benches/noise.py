@@ -22,12 +22,7 @@ LOCKED_NS = 25
 
 def spectrum(path):
     """Frequency and density columns of a noise run, read back from wrdata."""
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise simulate.SimulationError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise simulate.SimulationError(f"{path}: not a noise spectrum")
+    data = simulate.read_columns(path, 2, 10, "a noise spectrum")
     return data[:, 0], data[:, 1]
 
 

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "ip" / "div2.spice"
 FIXTURE = ROOT / "benches" / "fixture.sp"
@@ -79,6 +81,17 @@ def run(text, folder, name="run"):
     if done.returncode != 0:
         raise SimulationError(f"{folder / name}.sp: ngspice exited with {done.returncode}")
     return output
+
+
+def read_columns(path, columns, rows, what):
+    """The data of a wrdata file with exactly the given number of columns, at least rows long and all finite."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != columns or len(data) < rows or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: not {what}")
+    return data
 
 
 def echoed(log, name):
