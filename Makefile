@@ -87,13 +87,15 @@ mismatch: env
 	    | tee build/mismatch/summary.md
 
 # doc/datasheet.md from the last make test and the model's lock range against input power
-# The model runs alone (LOCK_SEARCH=0) at the powers that the sign-off run leaves out.
+# The model runs alone (LOCK_SEARCH=0) at the powers that the sign-off run leaves out. signoff sim
+# then exits 1, because the lock rows have no figure, so the model's own output is checked instead.
 datasheet: build/signoff/div2/report.json pictures
 	@mkdir -p build/datasheet
 	@printf '%s\n' $(CORNERS) | xargs -P 3 -n 1 sh -c \
 	    'LOCK_MODEL_DBM="-15 -10 -5 5" LOCK_SEARCH=0 LOCK_JOBS=2 $(SIGNOFF) sim signoff/div2.toml lock --corner $$0 \
-	    --out build/datasheet/lock.$$0 > build/datasheet/lock.$$0.log 2>&1 && echo "lock $$0 done" \
-	    || { echo "lock $$0 failed, see build/datasheet/lock.$$0.log"; exit 1; }'
+	    --out build/datasheet/lock.$$0 > build/datasheet/lock.$$0.log 2>&1; \
+	    test -s build/datasheet/lock.$$0/spec/lock/$$0/model_edges.txt && echo "lock $$0 done" \
+	    || { echo "lock $$0 wrote no model edges, see build/datasheet/lock.$$0.log"; exit 1; }'
 	$(PYTHON) benches/datasheet.py --signoff build/signoff/div2 --sweeps build/datasheet --out doc
 
 build/signoff/div2/report.json:

@@ -45,7 +45,9 @@ EDGES = [
 ]
 
 # half-width of the bracket around the model's edge
-MODEL_BRACKET_GHZ = 0.040
+# The model lies within 20 MHz of the transistors at every corner, and 20 MHz either side leaves two
+# bisections to the 10 MHz resolution where 40 MHz left three.
+MODEL_BRACKET_GHZ = 0.020
 SEED_STEP_S = 50e-12
 
 MODES = {"wide": 1, "lp": 0}

@@ -91,7 +91,7 @@ the entry says so and the item is listed in ``signoff/pending``.
      - The CPU count left out the fault reruns and the serial bisection.
      - medium
      - The four lock edges run in parallel, each search starts from the
-       model's edge with 40 MHz either side; sleep is 200 ns at a 1 ns step;
+       model's edge with 20 MHz either side; sleep is 200 ns at a 1 ns step;
        CPU and wall time are recorded.
      - README, CPU time per bench and corner and CI wall time
    * - R11

@@ -105,10 +105,10 @@ def test_read_tank_of_a_garbled_sweep_fails(tmp_path):
 
 def test_brackets_straddle_the_model_edges_outward():
     found = {edge.name: edge for edge in lock.brackets({"wide": (2.85e9, 6.58e9), "lp": (3.72e9, 5.98e9)})}
-    assert (found["wide_low_ghz"].locked_ghz, found["wide_low_ghz"].unlocked_ghz) == (2.89, 2.81)
-    assert (found["wide_high_ghz"].locked_ghz, found["wide_high_ghz"].unlocked_ghz) == (6.54, 6.62)
-    assert (found["lp_low_ghz"].locked_ghz, found["lp_low_ghz"].unlocked_ghz) == (3.76, 3.68)
-    assert (found["lp_high_ghz"].locked_ghz, found["lp_high_ghz"].unlocked_ghz) == (5.94, 6.02)
+    assert (found["wide_low_ghz"].locked_ghz, found["wide_low_ghz"].unlocked_ghz) == (2.87, 2.83)
+    assert (found["wide_high_ghz"].locked_ghz, found["wide_high_ghz"].unlocked_ghz) == (6.56, 6.60)
+    assert (found["lp_low_ghz"].locked_ghz, found["lp_low_ghz"].unlocked_ghz) == (3.74, 3.70)
+    assert (found["lp_high_ghz"].locked_ghz, found["lp_high_ghz"].unlocked_ghz) == (5.96, 6.00)
 
 
 def test_brackets_without_a_model_lock_fall_back_to_the_fixed_ones():

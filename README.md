@@ -101,11 +101,18 @@ Both commands build `.venv` from the pinned packages of `requirements.txt` on fi
 
 ip/div2.spice instantiates the blocks with the estimated wire loads of the blocks that are not drawn and of the routing between blocks and to the coils. The benches (benches/) drive every run from a balanced 50 ohm source, feed ibias from a kit PMOS mirror, load the output with a copy of the next stage's input pair on its own supply, and put a seeded noise current of the tank's kT/C on the tank from en onward. benches/measure.py judges lock on the output's own component at half the input and measures phase, drift, settling, swing, input impedance and device stress for every bench.
 
+## Model
+
+model/miller.py is a model of the parametric (Miller) divider. It takes the tank's exact admittance from an AC sweep of the whole divider with en high and no input, from 0.5 to 20 GHz, rather than a narrow-band RLC, because the lock edges lie 30 to 40 % from the tank centre. The input's effect comes from pump runs: with the input driven, a 2 mV differential probe holds the tank at fout, 3 fout or 5 fout, at two phases a quarter cycle apart, and the tank currents at the three harmonics give the pumped admittance and every conversion between the harmonics and their conjugates. The idlers at 3 fout and 5 fout are folded into an envelope equation at fout. Its growth rate, the seed's noise and the bias start give the output's component at half the input at the start of the lock test's last 20 output cycles, and the model locks where that passes the lock test's 50 mVpp. That is the lock bench's own criterion, not the infinite-time threshold. doc/failures.md (Model agreement) records how the model got there.
+
+The lock bench runs these block simulations through signoff's header and netlist at each corner, writes `model_parameters.json` in its run folder and reads it back, then starts each transistor search 20 MHz either side of the model's edge. It prints `model_error_mhz` for the row model_agreement, the pump ratio r of each mode at 4.88 GHz, the model's growth rate and its time from en to the lock test's amplitude. `python3 model/miller.py RUN/model_parameters.json --dbm 0` prints the edges again from a run's file. The model's lock range against input power, from -15 to +5 dBm at each corner, is in [doc/datasheet.md](doc/datasheet.md).
+
+The noise bench estimates the output phase noise at 1 MHz offset, because ngspice has no periodic noise analysis: the input's phase noise (-105 dBc/Hz, typical of an integer-N LC-VCO synthesizer at 4.8 GHz) less 6 dB, plus the output's noise density from `.noise` of the running divider with no input, over the square of the output's amplitude in a locked run at 0 dBm.
+
 ## Open items
 
 Each is listed in signoff/pending with its reason.
 
-- The model of lock range, lock time and phase noise is not written, so the model agreement row and the stretch phase-noise row have no figure, the lock search starts from fixed brackets, and the circuit fault that must move a figure of the model is not planted.
 - The device stress row reads 1.993 V at fast, 13 mV over its limit, on the reference switch in power-down, and the enable logic passes the rails at the en edge.
 - At the crossings, outside CI, the device stress row reads 1.992 and 1.994 V at the two ff crossings on 1.98 V (doc/corners.md).
 
