@@ -51,7 +51,7 @@ pytest: env
 	$(PYTHON) -m pytest -q tests
 
 # CPU seconds of each bench at each corner, one signoff sim each, three at a time
-BENCHES := divide start band lock kick sleep noise
+BENCHES := divide start band lock kick sleep noise tank
 CORNERS := tt slow fast
 cputime: env
 	@mkdir -p build/cputime; rm -f build/cputime/times.txt

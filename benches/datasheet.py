@@ -749,8 +749,8 @@ def document(inputs, out, pictures):
         "",
         "| corner | input (dBc/Hz) | wide mode (dBc/Hz) | low-power mode (dBc/Hz) | excess over the input minus 6 dB (dB) |",
         "|---|---:|---:|---:|---:|",
-        *(f"| {corner} | {number(inputs.noise[corner]['input_pn_dbc'])} | {number(inputs.noise[corner]['wide_pn_dbc'])} | "
-          f"{number(inputs.noise[corner]['lp_pn_dbc'])} | {number(inputs.noise[corner]['pn_excess_db'], 3)} |" for corner in names),
+        *(f"| {corner} | {number(inputs.noise[corner]['input_pn_dbc'], 5)} | {number(inputs.noise[corner]['wide_pn_dbc'], 5)} | "
+          f"{number(inputs.noise[corner]['lp_pn_dbc'], 5)} | {number(inputs.noise[corner]['pn_excess_db'], 3)} |" for corner in names),
         "",
         f"The stretch row `phase_noise` asks for {row_by_figure(inputs.rows, 'noise.pn_excess_db').bounds} and gates nothing.",
         "",

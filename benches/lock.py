@@ -8,8 +8,6 @@ import sys
 import threading
 from pathlib import Path
 
-import numpy as np
-
 import characterise
 import measure
 import simulate

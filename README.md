@@ -22,10 +22,10 @@ The core (div2_core) and its bias (div2_bias) are drawn, and every figure below 
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| wide mode, lowest input that locks | at most 4.6 GHz | 2.851 GHz | 2.697 GHz | 2.993 GHz | lock |
-| wide mode, highest input that locks | at least 5.0 GHz | 6.584 GHz | 6.499 GHz | 6.661 GHz | lock |
-| low-power mode, lowest input that locks | at most 4.78 GHz | 3.724 GHz | 3.592 GHz | 3.867 GHz | lock |
-| low-power mode, highest input that locks | at least 4.98 GHz | 5.984 GHz | 5.871 GHz | 6.089 GHz | lock |
+| wide mode, lowest input that locks | at most 4.6 GHz | 2.857 GHz | 2.699 GHz | 2.998 GHz | lock |
+| wide mode, highest input that locks | at least 5.0 GHz | 6.580 GHz | 6.496 GHz | 6.660 GHz | lock |
+| low-power mode, lowest input that locks | at most 4.78 GHz | 3.729 GHz | 3.599 GHz | 3.865 GHz | lock |
+| low-power mode, highest input that locks | at least 4.98 GHz | 5.984 GHz | 5.866 GHz | 6.086 GHz | lock |
 | output swing, 4.6 to 5.0 GHz wide and 4.78 to 4.98 GHz low power, least | at least 200 mVpp | 602 mVpp | 665 mVpp | 532 mVpp | band |
 | phase within 5 degrees after en at 4.88 GHz, both modes, 3 mismatch samples, worst | at most 50 ns | 10.9 ns | 10.5 ns | 10.5 ns | divide |
 | phase drift over the last 20 output cycles at 4.88 GHz, worst | at most 10 deg | 0.31 deg | 0.45 deg | 0.32 deg | divide |
@@ -33,8 +33,8 @@ The core (div2_core) and its bias (div2_bias) are drawn, and every figure below 
 | power, wide mode | at most 11 mW at tt | 6.02 mW | | | divide |
 | power, low-power mode | at most 4 mW at tt | 3.35 mW | | | divide |
 | power-down current from vdd and ibias | at most 2 uA at fast | | | 0.50 uA | sleep |
-| model's lock edges against the transistors' | at most 50 MHz | not measured: no model yet | | | lock |
-| output phase noise at 1 MHz against the input's minus 6 dB (stretch) | within 1 dB | not measured: no model yet | | | noise |
+| model's lock edges against the transistors', worst of the four | at most 50 MHz | 20.4 MHz | 29.6 MHz | 20.0 MHz | lock |
+| output phase noise at 1 MHz against the input's minus 6 dB, an estimate from .noise (stretch) | within 1 dB | +0.013 dB | +0.004 dB | +0.035 dB | noise |
 
 The project adds rows of its own, from the reviews in [doc/design_review.rst](doc/design_review.rst), with the same corners and netlists.
 
@@ -43,14 +43,14 @@ The project adds rows of its own, from the reviews in [doc/design_review.rst](do
 | phase within 5 degrees after en from a low start (2 % of kT/C in the growing phase), both modes | at most 50 ns | 11.7 ns | 11.7 ns | 11.3 ns | start |
 | vg within 20 mV after en | at most 10 ns | 5.1 ns | 5.7 ns | 4.3 ns | divide |
 | gp and gn within 20 mV after en | at most 10 ns | 5.5 ns | 6.3 ns | 4.6 ns | divide |
-| smallest move of the tank centre between codes | at least 1 % | 2.37 % | 2.59 % | 2.14 % | lock |
+| smallest move of the tank centre between codes | at least 1 % | 2.37 % | 2.59 % | 2.14 % | tank |
 | largest voltage across any two terminals of any MOSFET, outside the 1 ns after en | at most 1.98 V | 1.814 V | 1.633 V | 1.993 V, not met | band |
 | core capacitance on each tank node at 2.44 GHz (div2_core alone) | at most 440 fF | 421.7 fF | 432.9 fF | 413.3 fF | core |
 | core tail within 5 % after en, both modes (div2_bias alone) | at most 10 ns | 7.96 ns | 7.66 ns | 8.01 ns | bias |
 
-The last two rows come from `signoff run signoff/div2_core.toml` and `signoff run signoff/div2_bias.toml`, which also run DRC, LVS and the extraction of each block. The tank centre with code 1 (tune1 low, tune0 high) is 2.403 GHz at the output in wide mode at tt, 2.344 GHz at slow and 2.458 GHz at fast (lock bench). In lock the input presents a real part of 135 to 385 ohm, a return loss of 2.2 to 4.3 dB (band bench), and it is left unmatched for the reason in the review's case E7. The tank peaks at 2.731 V at fast, and the enable logic's outputs pass the rails in the 1 ns after the en edge, up to 2.069 V across a device at fast (band bench, `stress_edge_v`).
+The last two rows come from `signoff run signoff/div2_core.toml` and `signoff run signoff/div2_bias.toml`, which also run DRC, LVS and the extraction of each block. The tank centre with code 1 (tune1 low, tune0 high) is 2.403 GHz at the output in wide mode at tt, 2.344 GHz at slow and 2.458 GHz at fast (tank bench). In lock the input presents a real part of 135 to 385 ohm, a return loss of 2.2 to 4.3 dB (band bench), and it is left unmatched for the reason in the review's case E7. The tank peaks at 2.731 V at fast, and the enable logic's outputs pass the rails in the 1 ns after the en edge, up to 2.069 V across a device at fast (band bench, `stress_edge_v`).
 
-The crossings of the supply, temperature and process ranges and a fixed-seed mismatch run are recorded in [doc/corners.md](doc/corners.md). The layouts are described in [doc/layout.md](doc/layout.md).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds these results with their margins, the model's lock range against input power, the swing across the band and the comparison with the reference dividers. The crossings of the supply, temperature and process ranges and a fixed-seed mismatch run are recorded in [doc/corners.md](doc/corners.md). The layouts are described in [doc/layout.md](doc/layout.md).
 
 ![Enable to lock at tt, from make sim](doc/divide_tt.png)
 
@@ -106,6 +106,14 @@ ip/div2.spice instantiates the blocks with the estimated wire loads of the block
 model/miller.py is a model of the parametric (Miller) divider. It takes the tank's exact admittance from an AC sweep of the whole divider with en high and no input, from 0.5 to 20 GHz, rather than a narrow-band RLC, because the lock edges lie 30 to 40 % from the tank centre. The input's effect comes from pump runs: with the input driven, a 2 mV differential probe holds the tank at fout, 3 fout or 5 fout, at two phases a quarter cycle apart, and the tank currents at the three harmonics give the pumped admittance and every conversion between the harmonics and their conjugates. The idlers at 3 fout and 5 fout are folded into an envelope equation at fout. Its growth rate, the seed's noise and the bias start give the output's component at half the input at the start of the lock test's last 20 output cycles, and the model locks where that passes the lock test's 50 mVpp. That is the lock bench's own criterion, not the infinite-time threshold. doc/failures.md (Model agreement) records how the model got there.
 
 The lock bench runs these block simulations through signoff's header and netlist at each corner, writes `model_parameters.json` in its run folder and reads it back, then starts each transistor search 20 MHz either side of the model's edge. It prints `model_error_mhz` for the row model_agreement, the pump ratio r of each mode at 4.88 GHz, the model's growth rate and its time from en to the lock test's amplitude. `python3 model/miller.py RUN/model_parameters.json --dbm 0` prints the edges again from a run's file. The model's lock range against input power, from -15 to +5 dBm at each corner, is in [doc/datasheet.md](doc/datasheet.md).
+
+The model's figures at 0 dBm, from the lock bench of `signoff run signoff/div2.toml` on the extracted core and bias:
+
+| corner | wide mode edges | low-power mode edges | r, wide | r, low power | en to the lock test's amplitude, wide / low power |
+|---|---|---|---:|---:|---|
+| tt | 2.857 to 6.600 GHz | 3.719 to 6.004 GHz | 6.05 | 3.35 | 5.93 / 7.30 ns |
+| slow | 2.699 to 6.516 GHz | 3.589 to 5.896 GHz | 5.98 | 3.33 | 6.18 / 7.51 ns |
+| fast | 2.998 to 6.680 GHz | 3.855 to 6.096 GHz | 6.20 | 3.37 | 5.76 / 7.21 ns |
 
 The noise bench estimates the output phase noise at 1 MHz offset, because ngspice has no periodic noise analysis: the input's phase noise (-105 dBc/Hz, typical of an integer-N LC-VCO synthesizer at 4.8 GHz) less 6 dB, plus the output's noise density from `.noise` of the running divider with no input, over the square of the output's amplitude in a locked run at 0 dBm.
 

@@ -45,7 +45,7 @@ The lock bench, with the edges that it brackets (GHz) and the step of one tank c
 | ss_hot | 3.114 | 6.197 | 3.847 | 5.674 | 2.601 |
 | ff_cold | 2.423 | 5.909 | 3.501 | 6.363 | 2.126 |
 
-The lock bench was not run at the other three crossings. model_agreement reads "not measured" at both, because the model is not written yet (signoff/pending).
+The lock bench was not run at the other three crossings. These runs came before the model, so model_agreement reads "not measured" in them, and the code step came from the lock bench, which the tank bench has since taken over. The model has not been run at the crossings.
 
 The power rows are set at the typical corner only. The mismatch samples at the crossings ran 2 to 4 % above the nominal run in both modes (low-power mode 4.13 mW at ff_hot_high_rc in the samples against 3.99 mW nominal); at tt the samples straddle the nominal figure (next section). No row judges power at a crossing.
 

@@ -134,6 +134,9 @@ The model's first block runs were made by hand outside signoff, where ngspice re
 ### A seed sample on the stop time
 A pump run of the model stopped 5.36 ns into the run with "timestep too small", at slow and fast. The seed's 50 ps sample grid starts 10 ps after en, at 5.01 ns, and the stop time fell on it. The pump runs have en high from the start, so their ten now moves the seed's first sample to after the run.
 
+### Model runs lengthened CI
+The first CI run with the model took 1689 s of wall time against the 30 minutes that CI may take, because the model's pump runs (six for each point, 14 to 17 points at each corner, 4 ns to settle and four fitted cycles at a 4 ps step) came on top of the lock search. The pump runs now settle for 3.5 ns and fit three cycles at a 5 ps step, which moved the model's edges by under 3 MHz at tt, and each search starts 20 MHz either side of the model's edge, which saves one run for each edge.
+
 ## Model agreement
 
 The row model_agreement holds the model's four lock edges within 50 MHz of the transistors' at tt, slow and fast. The model is the parametric divider of model/miller.py. These are the model's attempts, each with the worst difference that followed. Every figure is on the extracted core and bias at 0 dBm, against the lock bench's transistor edges (2.851, 6.584, 3.724 and 5.984 GHz at tt, 2.697, 6.499, 3.592 and 5.871 at slow, 2.993, 6.661, 3.867 and 6.089 at fast).
@@ -141,9 +144,9 @@ The row model_agreement holds the model's four lock edges within 50 MHz of the t
 1. The tank held at fout alone. With the pumped admittance and the conjugate conversion measured with the tank held by a probe at half the input, the lock range came out 0.25 to 0.55 GHz above the transistors' at tt (3.40 to 7.03 GHz in wide mode, 3.93 to 6.22 GHz in low-power mode, infinite-time threshold). The pump also converts the tank's voltage at fout to 3 fout and 5 fout, where the tank is capacitive, and back, and that adds capacitance at fout. Holding both tank nodes or only their difference moved the pump by under 1 %, so the common mode was not the cause.
 2. Idlers at 3 fout and 5 fout from a memoryless quad. The quad's pumped conductance was taken as memoryless, so that its Fourier coefficients from the two fout runs gave every conversion. The worst difference was 45 MHz (slow, low-power high edge 5.916 against 5.871 GHz), and every high edge came out 25 to 45 MHz high.
 3. Exact conversion at fout and 3 fout. Two more runs hold the tank at 3 fout, so the rows at fout and 3 fout are measured, not derived. The high edges came within 16 MHz, but the low edges fell 37 to 113 MHz low (slow, wide low edge 2.584 against 2.697 GHz), where 5 fout is still below 10 GHz.
-4. Exact conversion at fout, 3 fout and 5 fout. Six runs for each pump point. The worst difference is 18 MHz at every corner (lock bench's model at tt, slow and fast, block runs through signoff's header and extraction).
+4. Exact conversion at fout, 3 fout and 5 fout. Six runs for each pump point. Against the edges above the worst difference was 18 MHz at every corner (the model's block runs through signoff's header and extraction). In `signoff run signoff/div2.toml`, where the search now starts 20 MHz either side of the model's edge, model_error_mhz reads 20.4, 29.6 and 20.0 MHz at tt, slow and fast.
 
-The transistor edge is the innermost locked point of a 10 MHz bisection, so it lies up to 10 MHz inside the true edge, which is part of the model's bias on the high edges.
+The transistor edge is the innermost locked point of a 10 MHz bisection, so it lies up to 10 MHz inside the true edge, which is part of the model's bias on the high edges. Shorter pump runs (see Model runs lengthened CI) moved the slow corner's low-power high edge from 5.889 to 5.896 GHz.
 
 ## Device stress row
 
