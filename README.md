@@ -126,16 +126,17 @@ Each is listed in signoff/pending with its reason.
 
 ## Run time
 
-CPU seconds of each bench at each corner, from `make cputime` on this 8-core machine (one `signoff sim` of each bench at each corner, with the mismatch samples that its rows ask for, user plus system time of signoff and every ngspice run under it):
+CPU seconds of each bench at each corner, from `make cputime` on this 8-core machine (one `signoff sim` of each bench at each corner, with the mismatch samples that its rows ask for, user plus system time of signoff and every ngspice run under it). The lock, noise and tank rows come from `make cputime BENCHES="lock noise tank"` with the model in place; the other rows come from the whole `make cputime` before it, and those benches have not changed since.
 
 | bench | tt | slow | fast |
 |---|---:|---:|---:|
 | divide (nominal and 3 samples) | 517 | 528 | 514 |
 | start | 151 | 146 | 150 |
 | band | 304 | 318 | 290 |
-| lock | 1826 | 1861 | 1822 |
+| lock (model and search) | 886 | 929 | 911 |
 | kick (nominal and 5 samples) | 241 | 278 | 278 |
 | sleep | 7 | 7 | 7 |
-| noise | 3 | 3 | 3 |
+| noise | 25 | 27 | 28 |
+| tank | 10 | 10 | 10 |
 
-That is 9255 CPU seconds in all, of which the lock search takes 60 %. The layout checks and extractions of `signoff run signoff/div2_core.toml` and `signoff/div2_bias.toml` are not in this table. A whole `.ci/run` on a fresh clone with an empty HOME took 1466 s of wall time on this machine, of which pytest took 52 s and the rest went to building `.venv`, drawing the blocks and the three `signoff run`s (1358 s for the rows of signoff/div2.toml).
+That is 6573 CPU seconds in all, of which the lock bench takes 41 %. The layout checks and extractions of `signoff run signoff/div2_core.toml` and `signoff/div2_bias.toml` are not in this table. A whole `.ci/run` on a fresh clone with an empty HOME took 1112 s of wall time on this machine, of which pytest took 47 s and the rest went to building `.venv`, drawing the blocks and the three `signoff run`s (1012 s for the rows of signoff/div2.toml). The first run with the model took 1689 s, which doc/failures.md explains.
