@@ -430,7 +430,7 @@ def code_step_pct(centres):
 def tank(folder):
     """Tank centre in each mode, and the smallest step between the codes in wide mode."""
     centres = {mode: tank_centre(folder / f"tank_{mode}.txt") for mode in ("wide", "lp")}
-    codes = [tank_centre(folder / f"tank_code{code}.txt") for code in range(4)]
+    codes = [tank_centre(folder / f"tank_code{code >> 1}{code & 1}.txt") for code in range(4)]
     for code, ghz in enumerate(codes):
         _say(f"tank centre {ghz:.4f} GHz at code {code}, wide mode")
     for mode, ghz in centres.items():

@@ -24,34 +24,17 @@ foreach mode_value 1 0
   wrdata tank_{$mode_name}.txt ztank
 end
 
-* every code in wide mode
+* every code in wide mode, written as tank_code<tune1><tune0>.txt
 alterparam mode = 1
-alterparam code1 = 0
-alterparam code0 = 0
-reset
-ac lin 2001 1.0g 4.0g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_code0.txt ztank
-
-alterparam code1 = 0
-alterparam code0 = 1
-reset
-ac lin 2001 1.0g 4.0g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_code1.txt ztank
-
-alterparam code1 = 1
-alterparam code0 = 0
-reset
-ac lin 2001 1.0g 4.0g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_code2.txt ztank
-
-alterparam code1 = 1
-alterparam code0 = 1
-reset
-ac lin 2001 1.0g 4.0g
-let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
-wrdata tank_code3.txt ztank
+foreach bit1 0 1
+  foreach bit0 0 1
+    alterparam code1 = $bit1
+    alterparam code0 = $bit0
+    reset
+    ac lin 2001 1.0g 4.0g
+    let ztank = mag(v(xdut.tankp) - v(xdut.tankn))
+    wrdata tank_code{$bit1}{$bit0}.txt ztank
+  end
+end
 .endc
 .end
