@@ -166,8 +166,8 @@ def pump_table(folder, mode, dbm, tank, parameters, map_runs, say):
         parameters.modes[mode].pumps[dbm] = miller.Pump(frequency, HARMONICS, np.array([points[fin] for fin in frequency]))
         try:
             found = miller.edges(parameters, parameters.modes[mode], dbm)
-        except miller.ModelError as error:
-            if "runs past" not in str(error) or (frequency[0] <= LOWEST_HZ and frequency[-1] >= HIGHEST_HZ):
+        except miller.PastTheData:
+            if frequency[0] <= LOWEST_HZ and frequency[-1] >= HIGHEST_HZ:
                 raise
             say(f"model: {mode} {dbm:g} dBm, the lock region runs past {frequency[0] / 1e9:.2f} to {frequency[-1] / 1e9:.2f} GHz")
             wanted = [max(LOWEST_HZ, frequency[0] - EXTEND_HZ), min(HIGHEST_HZ, frequency[-1] + EXTEND_HZ)]

@@ -48,7 +48,7 @@ EDGES = [
 MODEL_BRACKET_GHZ = 0.020
 SEED_STEP_S = 50e-12
 
-MODES = {"wide": 1, "lp": 0}
+MODES = characterise.MODES
 SWEEP = "ac lin 2001 1.0g 4.0g"
 
 _print_lock = threading.Lock()
@@ -200,12 +200,11 @@ def brackets(model_edges):
     """Each search's bracket, around the model's edge where it has one."""
     found = []
     for edge in EDGES:
-        predicted = model_edges.get(edge.mode)
-        if predicted is None:
+        ghz = model_ghz(edge, model_edges)
+        if ghz is None:
             say(f"lock: the model finds no lock in {edge.mode} mode, so {edge.name} starts from its fixed bracket")
             found.append(edge)
             continue
-        ghz = predicted[0 if "low" in edge.name else 1] / 1e9
         outward = 1.0 if edge.unlocked_ghz > edge.locked_ghz else -1.0
         found.append(dataclasses.replace(edge, locked_ghz=round(ghz - outward * MODEL_BRACKET_GHZ, 3),
                                          unlocked_ghz=round(ghz + outward * MODEL_BRACKET_GHZ, 3)))
@@ -249,9 +248,8 @@ def main():
     for mode in MODES:
         print(f"tank_centre_{mode}_ghz = {centres[mode]:.4f}")
     for edge in EDGES:
-        predicted = at_power[edge.mode]
-        if predicted is not None:
-            print(f"model_{edge.name} = {predicted[0 if 'low' in edge.name else 1] / 1e9:.3f}")
+        if (ghz := model_ghz(edge, at_power)) is not None:
+            print(f"model_{edge.name} = {ghz:.3f}")
     if edges:
         errors = model_errors(edges, at_power)
         if len(errors) < len(EDGES):
@@ -272,13 +270,19 @@ def model_errors(edges, model_edges):
     """Difference between the model's and the transistors' edge, in MHz, for each edge that the model has."""
     errors = {}
     for edge in EDGES:
-        predicted = model_edges.get(edge.mode)
-        if predicted is not None:
-            model_ghz = predicted[0 if "low" in edge.name else 1] / 1e9
-            errors[edge.name] = abs(model_ghz - edges[edge.name]) * 1000
-            say(f"lock: {edge.name} model {model_ghz:.3f} GHz, transistors {edges[edge.name]:.3f} GHz, "
+        if (ghz := model_ghz(edge, model_edges)) is not None:
+            errors[edge.name] = abs(ghz - edges[edge.name]) * 1000
+            say(f"lock: {edge.name} model {ghz:.3f} GHz, transistors {edges[edge.name]:.3f} GHz, "
                 f"{errors[edge.name]:.1f} MHz apart")
     return errors
+
+
+def model_ghz(edge, model_edges):
+    """The model's frequency for this edge in GHz, or None where the model finds no lock in its mode."""
+    predicted = model_edges.get(edge.mode)
+    if predicted is None:
+        return None
+    return predicted[0 if "low" in edge.name else 1] / 1e9
 
 
 def write_model_edges(path, parameters, model_edges):

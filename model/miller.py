@@ -20,6 +20,10 @@ class ModelError(Exception):
     """A parameter file that is missing or garbled, or a question outside the parameters."""
 
 
+class PastTheData(ModelError):
+    """A lock region that runs past the pump data, so its edge cannot be found."""
+
+
 @dataclasses.dataclass
 class Tank:
     """Admittance across tankp and tankn with en high and no input, and the buffer's gain to outp and outn."""
@@ -287,7 +291,7 @@ def edges(parameters, mode, dbm, centre=CENTRE_HZ):
                 if not locks(parameters, mode, outside, dbm):
                     break
             except ModelError:
-                raise ModelError(f"the lock region runs past the data at {outside / 1e9:.3f} GHz") from None
+                raise PastTheData(f"the lock region runs past the data at {outside / 1e9:.3f} GHz") from None
             inside = outside
         while abs(outside - inside) > RESOLUTION_HZ:
             middle = (inside + outside) / 2
