@@ -1,6 +1,6 @@
 # div2
 
-div2 is a regenerative (Miller) divide-by-two on SKY130 for the 4.8 GHz synthesizer of a duty-cycled sensor-node radio. It divides 4.6 to 5.0 GHz at 0 dBm down to 2.3 to 2.5 GHz, locks within about 10 ns of enable, and draws 0.13 uA when it is off.
+div2 is a regenerative (Miller) divide-by-two on SKY130 for the 4.8 GHz synthesizer of a duty-cycled sensor-node radio. It divides 4.6 to 5.0 GHz at 0 dBm down to 2.3 to 2.5 GHz, locks within 15 ns of enable at every corner, and draws 0.075 uA at the fast corner when it is off.
 
 The input reaches a Gilbert mixer twice. It drives the gates of the input pair through on-chip coupling capacitors, and a transformer whose secondary sits between the source nodes of the two switching pairs steers the tail current directly, without the input pair's bias as a limit. The mixer's LC-loaded IF output feeds its own LO port, so one switching pair is cross-coupled and the other diode-connected, and the input pumps the tank parametrically at twice the output frequency. This is the transformer-injection technique of "A 56.5–72.2 GHz Transformer-Injection Miller Frequency Divider in 0.13 μm CMOS" (Chang, Tan and Hsu), Section II. A mode pin selects a wide-lock bias (2.29 mA tail at tt) or a low-power bias (0.76 mA tail) that stays below self-oscillation, so that the divider runs only on injected power.
 
@@ -124,15 +124,9 @@ model/miller.py is a model of the parametric (Miller) divider. It takes the tank
 
 To carry the model past the amplitude to the phase, compression runs hold the tank at fout alone at 4.88 GHz, from 0.1 V peak up to the tank's swing, at four phases, with lossless traps at 3 fout and 5 fout that leave the idlers free. They give the pump's and the buffer's describing functions against amplitude, and the model integrates its envelope from the seed to the end of the run and finds where the output's phase comes and stays within 5 degrees of its final value.
 
-The lock bench runs these block simulations through signoff's header and netlist at each corner, writes `model_parameters.json` in its run folder and reads it back, then starts each transistor search 20 MHz either side of the model's edge. It prints `model_error_mhz` for the row model_agreement, the pump ratio r of each mode at 4.88 GHz, the model's growth rate and its times from en to the lock test's amplitude and to the phase within 5 degrees. `python3 model/miller.py RUN/model_parameters.json --dbm 0` prints the edges again from a run's file. The model_tank bench builds the model's tank from admittance sweeps at every code and holds its code step with the row model_code_step, on which the planted fault tune_bits_swapped is caught. The model's lock range against input power, from -30 to +5 dBm at each corner, is in [doc/datasheet.md](doc/datasheet.md). `make tail` runs the same model with a bench current source on the tail net that moves the core's current, and prints r, the growth at 4.88 GHz and the four edges against that current (the table below).
+The lock bench runs these block simulations through signoff's header and netlist at each corner, writes `model_parameters.json` in its run folder and reads it back, then starts each transistor search 20 MHz either side of the model's edge. It prints `model_error_mhz` for the row model_agreement, the pump ratio r of each mode at 4.88 GHz, the model's growth rate and its times from en to the lock test's amplitude and to the phase within 5 degrees. `python3 model/miller.py RUN/model_parameters.json --dbm 0` prints the edges again from a run's file. The model_tank bench builds the model's tank from admittance sweeps at every code and holds its code step with the row model_code_step, on which the planted fault tune_bits_swapped is caught. The model's lock range against input power, from -30 to +5 dBm at each corner, is in [doc/datasheet.md](doc/datasheet.md) for the design before the power step. `make tail` runs the same model with a bench current source on the tail net that moves the core's current, and prints r, the growth at 4.88 GHz and the four edges against that current (the table below).
 
-The model's figures at 0 dBm, from the lock bench of `signoff run signoff/div2.toml` on the extracted core and bias, with the divide bench's nominal runs beside them:
-
-| corner | wide mode edges | low-power mode edges | r, wide / low power | en to 50 mVpp, model / divide, wide and low power | en to the phase within 5 degrees, model / divide, wide and low power |
-|---|---|---|---|---|---|
-| tt | 2.846 to 6.604 GHz | 3.712 to 6.008 GHz | 6.10 / 3.37 | 4.11 / 3.91 and 4.71 / 5.24 ns | 5.30 / 5.17 and 7.48 / 8.45 ns |
-| slow | 2.636 to 6.552 GHz | 3.538 to 5.930 GHz | 6.21 / 3.46 | 6.14 / 5.84 and 6.22 / 6.63 ns | 7.28 / 7.22 and 9.14 / 9.27 ns |
-| fast | 2.996 to 6.679 GHz | 3.856 to 6.096 GHz | 6.20 / 3.37 | 3.13 / 2.93 and 3.79 / 4.17 ns | 4.35 / 4.35 and 6.54 / 6.81 ns |
+The model's own edges, growth rates and times from en, which the lock bench prints at each corner, were not recorded from any run after the power step, so they are not given here. The Results give the model's agreement with the transistors' edges and r at tt.
 
 The low-power tail was sized from `make tail`, the model against the core's tail current at 0 dBm. Its low-power points at tt and at the slow, hot crossing ss_hot:
 
@@ -144,9 +138,9 @@ The low-power tail was sized from `make tail`, the model against the core's tail
 | 0.85 | 2.55 | 2.31 | 1.36 | 2.26 and 2.16 | 4.077 to 5.739 |
 | 1.00 | 2.88 | 2.61 | 1.64 | 2.53 and 2.42 | 3.929 to 5.851 |
 
-r follows the core's current to the power 0.71 to 0.76 in both modes at every corner, and it is about 10 % lower at ss_hot than at tt. At ss_hot the growth stays above the 0.38 /ns of the lock-time budget and both band edges stay at least 1.6 times above threshold down to 0.55 mA, so r of 2.13 at tt (review case W1) is what sets the tail. This sweep ran on the core before its quad went into two tiers and with the pump runs' earlier 3.5 ns settle (`make tail` on the extracted core and bias of that design). The tiers cost about 6 % of r at the same current, so the built leg has 14 units, and the lock bench gives the built design's r in the table above.
+r follows the core's current to the power 0.71 to 0.76 in both modes at every corner, and it is about 10 % lower at ss_hot than at tt. At ss_hot the growth stays above the 0.38 /ns of the lock-time budget and both band edges stay at least 1.6 times above threshold down to 0.55 mA, so r of 2.13 at tt (review case W1) is what sets the tail. This sweep ran on the core before its quad went into two tiers and with the pump runs' earlier 3.5 ns settle (`make tail` on the extracted core and bias of that design). The tiers cost about 6 % of r at the same current, so the built leg has 14 units, and the Results give the built design's r from the lock bench.
 
-The noise bench estimates the output phase noise at 1 MHz offset, because ngspice has no periodic noise analysis: the input's phase noise less 6 dB, plus the output's noise density from `.noise` over the square of the output's amplitude in a locked run at 0 dBm. The `.noise` run linearises the divider at its DC operating point with en high and no input, where the quad is biased but neither pumped nor switching and its regeneration lifts the tank's noise well above kT/C, so it is not the noise of the locked divider. The row's input is the synthesizer's budget, -120 dBc/Hz at 1 MHz from 4.8 GHz: Leeson's formula for an LC VCO that carries 1 mW in a tank of Q 10, with a noise factor of 2, since the integer-N loop is far narrower than 1 MHz. The divider's own floor is -136.5 dBc/Hz (wide) and -141.1 dBc/Hz (low power) at tt and -132.2 and -140.1 dBc/Hz at fast, so the excess reaches 1 dB for an input of -124.6 dBc/Hz at tt and -120.3 dBc/Hz at fast (wide mode). These are model estimates from the noise bench of `signoff run signoff/div2.toml` on the extracted core and bias. The datasheet sweeps the input from -135 to -100 dBc/Hz.
+The noise bench estimates the output phase noise at 1 MHz offset, because ngspice has no periodic noise analysis: the input's phase noise less 6 dB, plus the output's noise density from `.noise` over the square of the output's amplitude in a locked run at 0 dBm. The `.noise` run linearises the divider at its DC operating point with en high and no input, where the quad is biased but neither pumped nor switching and its regeneration lifts the tank's noise well above kT/C, so it is not the noise of the locked divider. The row's input is the synthesizer's budget, -120 dBc/Hz at 1 MHz from 4.8 GHz: Leeson's formula for an LC VCO that carries 1 mW in a tank of Q 10, with a noise factor of 2, since the integer-N loop is far narrower than 1 MHz. The excess at that input is the row phase_noise in the Results, a model estimate from the noise bench on the extracted core and bias. The divider's own floors and the inputs at which the excess reaches 1 dB were not recorded after the power step. doc/datasheet.md gives them, with a sweep of the input from -135 to -100 dBc/Hz, for the design before it.
 
 ## Open items
 
